@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test unit logic signoff receiver pending clean
+.PHONY: all rtl test unit logic signoff receiver pending walk-cap crossed clean
 
 all: rtl
 
@@ -37,6 +37,16 @@ test: rtl unit logic signoff pending
 receiver: rtl
 	$(SIGNOFF) sim signoff/linmark.toml function --corner tt
 	$(SIGNOFF) sim signoff/linmark.toml walk --corner tt
+
+# RECORDED RUNS
+# Too long for CI. Their results go into the design notes, failures too.
+CROSSED := ss_cold_high,ff_hot_low,ss_cold_rlow,ff_cold_rhigh
+
+walk-cap: rtl
+	$(SIGNOFF) sim signoff/linmark.toml walk --corner ss_cold --at capd=1.35p,1.65p
+
+crossed: rtl
+	$(SIGNOFF) sim signoff/crossed/linmark.toml bias_op startup loop clamp pa_ac pa_dac comp_tran function walk --corner $(CROSSED)
 
 clean:
 	rm -rf build

@@ -40,7 +40,7 @@ aout [code4_d code3_d code2_d code1_d code0_d done_d settle_d]
 .control
 set num_threads=1
 save v(stop) v(arm) v(done) v(vdd) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20p 4.2u
+tran 20p 4.2u 0 200p
 let vhalf = 0.5*v(vdd)[0]
 let code_now = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/v(vdd)
 meas tran code_trim find code_now at=2.9u

@@ -41,77 +41,13 @@ xload stop 0 0 vdd vdd stop_buffered sky130_fd_sc_hd__buf_4
 
 .control
 set num_threads=1
-set wr_singlescale
-set appendwrite
 set level = "$&vdd_level"
-let half_level = 0.5*$level
-let span = 20m
-let coarse = 2.5m
-let code = 0
-
-* SWEEPS
-* ngspice in HSPICE mode solves a full operating point at every DC point,
-* which falls back to gmin stepping near the trip where the chain's gain is
-* highest, and costs about 50 ms a point. So each code gets one coarse sweep,
-* and the step that holds the trip is then halved nine times (5 uV) with
-* single-point sweeps. Every point is written, and old plots are destroyed
-* first, so a sweep that fails leaves nothing to write.
-while code < 32
-  let rest = code
-  let bit4 = floor(rest/16)
-  let rest = rest - 16*bit4
-  let bit3 = floor(rest/8)
-  let rest = rest - 8*bit3
-  let bit2 = floor(rest/4)
-  let rest = rest - 4*bit2
-  let bit1 = floor(rest/2)
-  let bit0 = rest - 2*bit1
-  let level4 = $level*bit4
-  let level3 = $level*bit3
-  let level2 = $level*bit2
-  let level1 = $level*bit1
-  let level0 = $level*bit0
-  alter vcode4 dc = $&level4
-  alter vcode3 dc = $&level3
-  alter vcode2 dc = $&level2
-  alter vcode1 dc = $&level1
-  alter vcode0 dc = $&level0
-  set code_text = "$&code"
-
-  let low = -span
-  let high = span
-  dc vdiff $&low $&high $&coarse
-  let code_tag = 0*v(stop) + $code_text
-  wrdata sweeps.txt v(stop) code_tag
-  let below = mean(v(stop) lt half_level)*length(v(stop))
-  let found = (below gt 0)*(below lt length(v(stop)))
-  let bracket_low = low + coarse*(below - 1)
-  set found = "$&found"
-  set bracket_low = "$&bracket_low"
-  destroy all
-
-  if $found
-    let low = $bracket_low
-    let high = low + coarse
-    let halving = 0
-    while halving < 9
-      let middle = 0.5*(low + high)
-      dc vdiff $&middle $&middle $&coarse
-      let code_tag = 0*v(stop) + $code_text
-      wrdata sweeps.txt v(stop) code_tag
-      let risen = v(stop) ge half_level
-      set risen = "$&risen"
-      destroy all
-      if $risen
-        let high = middle
-      else
-        let low = middle
-      end
-      let halving = halving + 1
-    end
-  end
-  let code = code + 1
-end
-echo sweeps written
+set sweep_source = vdiff
+set span = 20m
+set coarse = 2.5m
+set halvings = 9
+set input_p = inp
+set input_n = inn
 .endc
+.include "@SWEEP@"
 .end

@@ -1,6 +1,6 @@
 Zero-crossing walk of the whole receiver, 2 uA to 20 mA, trim code 10000
 
-.param vdd=1.8 amp=2u
+.param vdd=1.8 amp=2u capd=1.5p
 
 vdd vdd 0 {vdd}
 vlogic vdd_buf 0 {vdd}
@@ -15,7 +15,7 @@ vcode0 code0 0 0
 * APD AND INPUT NETWORK
 * Echo: 1 ns rise, 2 ns top, 1 ns fall, starting at 2 ns.
 iapd 0 in pwl(0 0 2n 0 3n {amp} 5n {amp} 6n 0)
-capd in 0 1.5p
+capd in 0 {capd}
 lres in nl 250n
 rlres nl ndc 9.1
 cdc ndc 0 1u
@@ -23,6 +23,13 @@ cdc ndc 0 1u
 .include $ROOT/cells/lm_rx.spice
 xrx vdd 0 in stop arm trim settle code4 code3 code2 code1 code0 lm_rx
 xtdc stop 0 0 vdd_buf vdd_buf tdc_in sky130_fd_sc_hd__buf_4
+
+* STEP CONTROL
+* The breakpoints of this silent source hold the step at 2 ps from 5 ns on, where every
+* edge of stop falls; before that 10 ps serves. Against 2 ps throughout, each delay came
+* out about 1.5 ps late and the walk within 0.5 ps.
+vgrid grid 0 pulse(0 0 5n 1p 1p 0 2p)
+rgrid grid 0 1k
 
 .control
 set num_threads=1
@@ -32,6 +39,7 @@ save v(stop) v(vdd)
 * so that each figure name stays a plain word.
 set count = 0
 set unmarked = 0
+set unmarked_wide = 0
 set narrow_min = 1e9
 set narrow_max = -1e9
 set wide_min = 1e9
@@ -39,7 +47,7 @@ set wide_max = -1e9
 foreach level 2000n 6300n 20000n 63000n 200000n 630000n 2000000n 6300000n 20000000n
   alterparam amp = $level
   reset
-  tran 2p 20n 0 2p
+  tran 2p 9n 0 10p
   let vhalf = 0.5*v(vdd)[0]
   let t_stop = -1
   meas tran t_stop when v(stop)=$&vhalf rise=1
@@ -67,19 +75,29 @@ foreach level 2000n 6300n 20000n 63000n 200000n 630000n 2000000n 6300000n 200000
       end
     end
   else
-    let unmarked = $unmarked + 1
-    set unmarked = $&unmarked
     echo "no stop edge at $level"
+    if count < 8
+      let unmarked = $unmarked + 1
+      set unmarked = $&unmarked
+    else
+      let unmarked_wide = $unmarked_wide + 1
+      set unmarked_wide = $&unmarked_wide
+    end
   end
 end
 
-* A walk over a missing edge means nothing, so it is not printed.
+* A walk over a missing edge means nothing, so it is not printed. The two levels above
+* 2 mA count only for the wide range.
 echo "unmarked = $unmarked"
+echo "unmarked_wide = $unmarked_wide"
 let missing = $unmarked
+let missing_wide = $unmarked + $unmarked_wide
 if missing = 0
   let walk_pp_ps = $narrow_max - $narrow_min
-  let walk_wide_pp_ps = $wide_max - $wide_min
   echo "walk_pp_ps = $&walk_pp_ps"
+end
+if missing_wide = 0
+  let walk_wide_pp_ps = $wide_max - $wide_min
   echo "walk_wide_pp_ps = $&walk_wide_pp_ps"
 end
 .endc

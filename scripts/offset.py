@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "offset_chain.sp"
+SWEEP = ROOT / "benches" / "trip_sweep.inc"
 RTL = ROOT / "rtl" / "lm_trim.sv"
 SEARCH_BENCH = ROOT / "scripts" / "offset_search.sv"
 
@@ -119,26 +120,27 @@ def standard_cells(netlist_text, header_text):
     return match.group(0) + "\n"
 
 
-def write_deck(workdir, header, netlist):
+def write_deck(workdir, header, netlist, template=TEMPLATE, extra=()):
+    """The template with every token replaced by a path; a missing token fails."""
     stdcells = workdir / "stdcells.spice"
     stdcells.write_text(standard_cells(netlist.read_text(), header.read_text()))
 
-    deck = TEMPLATE.read_text()
-    for token, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@STDCELLS@", stdcells)):
+    deck = template.read_text()
+    tokens = (("@HEADER@", header), ("@NETLIST@", netlist), ("@STDCELLS@", stdcells), *extra)
+    for token, value in tokens:
         if token not in deck:
-            raise BenchError(f"{TEMPLATE} lacks {token}")
+            raise BenchError(f"{template} lacks {token}")
         deck = deck.replace(token, str(value))
-    path = workdir / "offset_chain.sp"
+    path = workdir / template.name
     path.write_text(deck)
     return path
 
 
-def run_ngspice(deck, workdir):
+def run_ngspice(deck, workdir, finished):
+    """Runs a deck in its folder; the log must end its work with the line finished."""
     (workdir / ".spiceinit").write_text(
         "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
-    sweeps = workdir / "sweeps.txt"
-    sweeps.unlink(missing_ok=True)
-    log = workdir / "offset_chain.log"
+    log = workdir / f"{deck.stem}.log"
 
     result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=workdir,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -148,8 +150,15 @@ def run_ngspice(deck, workdir):
     failure = LOG_FAILURES.search(text)
     if failure:
         raise BenchError(f"ngspice reported {failure.group(0).strip()!r}, see {log}")
-    if "sweeps written" not in text:
-        raise BenchError(f"the sweeps did not finish, see {log}")
+    if finished not in text:
+        raise BenchError(f"{deck.name} did not finish, see {log}")
+    return text
+
+
+def run_sweeps(deck, workdir):
+    sweeps = workdir / "sweeps.txt"
+    sweeps.unlink(missing_ok=True)
+    run_ngspice(deck, workdir, "sweeps written")
     return sweeps
 
 
@@ -192,8 +201,8 @@ def main():
         vdd = float(environment("SIGNOFF_VDD"))
         workdir.mkdir(parents=True, exist_ok=True)
 
-        deck = write_deck(workdir, header, netlist)
-        trips = trip_points(read_sweeps(run_ngspice(deck, workdir)), 0.5 * vdd)
+        deck = write_deck(workdir, header, netlist, extra=(("@SWEEP@", SWEEP),))
+        trips = trip_points(read_sweeps(run_sweeps(deck, workdir)), 0.5 * vdd)
         with open(workdir / "trip_table.txt", "w") as table:
             table.write("code  trip_mv\n")
             for code, trip in enumerate(trips):

@@ -121,7 +121,6 @@ class SweepFile(unittest.TestCase):
             offset.trip_points(offset.read_sweeps(path), THRESHOLD)
 
 
-@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "needs Icarus Verilog")
 class Search(unittest.TestCase):
 
     def setUp(self):
@@ -165,8 +164,7 @@ class StandardCells(unittest.TestCase):
 
     def test_buffer_is_taken_from_the_kit(self):
         pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-        if not (pdk / "libs.ref").is_dir():
-            self.skipTest("needs the kit")
+        self.assertTrue((pdk / "libs.ref").is_dir(), f"{pdk} has no libs.ref")
         header = f".include {pdk}/libs.tech/combined/continuous/models_fet.spice\n"
         text = offset.standard_cells("* no cells\n", header)
         self.assertRegex(text, r"^\.subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X")
