@@ -40,6 +40,8 @@ aout [code4_d code3_d code2_d code1_d code0_d done_d settle_d]
 .control
 set num_threads=1
 save v(stop) v(arm) v(done) v(vdd) v(code4) v(code3) v(code2) v(code1) v(code0)
+* Edges are only counted here, so 200 ps serves as the largest step. Against 20 ps at tt,
+* the trim picked the same code and each mark moved by at most 8 ps.
 tran 20p 4.2u 0 200p
 let vhalf = 0.5*v(vdd)[0]
 let code_now = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/v(vdd)
