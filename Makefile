@@ -2,7 +2,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test unit logic signoff receiver pending clean
+.DELETE_ON_ERROR:
+
+.PHONY: all rtl layout picture test unit logic signoff receiver pending clean
 
 all: rtl
 
@@ -12,6 +14,23 @@ build/lm_trim.vvp: rtl/lm_trim.sv
 	iverilog -g2012 -o $@ $<
 
 rtl: build/lm_trim.vvp
+
+# LAYOUT
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+build/%.gds: layout/%.tcl
+	mkdir -p build
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/$*.magic.log 2>&1
+	grep -q "^drc_errors = 0$$" build/$*.magic.log
+
+layout: build/lm_pa1.gds
+
+doc/%.png: build/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
+picture: doc/lm_pa1.png
 
 # TESTS
 unit:
@@ -24,7 +43,7 @@ build/lm_trim_tb.vvp: rtl/lm_trim.sv tests/lm_trim_tb.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ tests/lm_trim_tb.sv rtl/lm_trim.sv
 
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
@@ -34,7 +53,7 @@ pending:
 test: rtl unit logic signoff pending
 
 # WHOLE RECEIVER AT TYPICAL
-receiver: rtl
+receiver: rtl layout
 	$(SIGNOFF) sim signoff/linmark.toml function --corner tt
 	$(SIGNOFF) sim signoff/linmark.toml walk --corner tt
 

@@ -95,11 +95,4 @@ xunit0_1 sink0 ib vss vss sky130_fd_pr__nfet_01v8 w=2.81 l=1 nf=1 ad=0.8149 as=0
 xsteerhalf outp vdd sinkhalf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunithalf sinkhalf ib vss vss sky130_fd_pr__nfet_01v8 w=2.81 l=1 nf=1 ad=0.8149 as=0.8149 pd=6.2 ps=6.2
 
-* WIRE LOADS
-* Estimates until drawn: the DAC array spans the loads, and the bias line runs under the pair.
-cwire1 outp vss 20f
-cwire2 outn vss 20f
-cwire3 ib vss 10f
-cwire4 tail vss 10f
-
 .ends lm_pa1
