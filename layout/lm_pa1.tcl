@@ -260,10 +260,10 @@ set pair_order {{xinp_a xinn_a} {xinn_b xinp_b}}
 set gate_x {xinp_a 38.4 xinn_a 57.5 xinn_b 39.2 xinp_b 58.3}
 
 rect dnwell 38.0 27.0 58.7 55.4
-rect nwell 37.6 26.6 38.97 55.8
-rect nwell 57.73 26.6 59.1 55.8
-rect nwell 37.6 26.6 59.1 27.97
-rect nwell 37.6 54.43 59.1 55.8
+rect nwell 37.6 26.6 39.03 55.8
+rect nwell 57.67 26.6 59.1 55.8
+rect nwell 37.6 26.6 59.1 28.03
+rect nwell 37.6 54.37 59.1 55.8
 ring n 38.315 27.315 58.385 55.085
 ring p 40.0 29.0 56.7 53.4
 
