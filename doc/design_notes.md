@@ -23,6 +23,16 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 - ngspice: `let` vectors belong to the current plot, so a `while` counter is lost after the first analysis. Use `foreach` and store results in `const.` vectors. `meas` does not work on a noise plot, and `inoise_spectrum` is already in V/sqrt(Hz).
 - DAC step is PTAT. The step is 2 Iunit/gm and gm/Id follows 1/T in weak inversion, so it is 0.41 mV at -20 C and about 0.6 mV at 85 C, whatever the bias. The range at ss_cold is -6.6/+6.1 mV, which still covers the untrimmed spread (within +-2.3 mV over 30 samples).
 
+### Layout of lm_pa1
+
+The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The tail is two rows of 60 fingers beside the bias diode, the input pair is a cross-coupled quad (A B over B A, two 10-finger halves a side) with a dummy at each row end in its own p-well inside deep n-well, the 32 DAC units (the half step among them) sit in one 4 by 8 array with dummy rows and columns, and the eight load strips lie in one row between two shorted dummy strips. Total W and L of every device are those of the schematic. Magic extracts each finger as its own device, so the extracted netlist has one mismatch draw a finger whatever the split.
+
+- **Stale layout under a new run.** `load lm_pa1 -force` reads `build/lm_pa1.mag` if it exists, so a second run painted over the first and Magic reported errors of the old layout (diff/tap.10 at the ends of the inverter well's tap strip after they had been moved). The script now deletes the old file before it loads the cell.
+- **Tap beside a dummy (diff/tap.3).** The lvt dummies of the pair sat 0.265 um from the tap ring of the pair's p-well. They were moved 0.1 um (left) and 0.15 um (right) inward.
+- **Small gate pads (met1.6).** The generator's gate pad of a one-finger 0.15 um device is 0.29 by 0.23 um, below the 0.083 um2 minimum area when no wire joins it. The inverters are contacted on their lower pads, so the unused upper pads were enlarged.
+- **Deep n-well ring (nwell.6 in KLayout, nwell.5a and 7 in Magic).** The n-well ring reached only 0.97 um inside the deep n-well edge, against 1.03 um. `signoff run signoff/lm_pa1.toml` failed DRC until the ring was widened.
+- **Output loading.** The extraction puts about 96 fF of wiring on each output (43 fF of it to `tail`, mostly from the drain strips of the pair beside its source strips, and 17 fF between the outputs), against the 20 fF that the schematic estimated. The lm_pa1 bandwidth falls from 1205 to 931 MHz at tt (`pa_ac`); the gain is unchanged.
+
 ## lm_trim and the offset bench
 
 - The offset bench's DC sweeps took about 3 min a sample. ngspice in HSPICE mode (ngbehavior=hsa) solves a full operating point at every DC point, which falls back to gmin stepping near the trip (high gain) and at every point once lm_tcomp holds latches. Fix: one 2.5 mV coarse sweep a code, then nine single-point halvings (5 uV), now about 1 min a sample at tt. Options (itl1, itl2, reltol, rshunt) and `set ngbehavior` inside .control changed nothing.
