@@ -47,6 +47,20 @@ proc riser {layer x y0 y1} {
 # DEVICES
 # A device is placed by the centre of its diffusion. Its gate is contacted at both ends.
 
+proc shift {name dx dy} {
+  select cell $name
+  if {$dx >= 0} {move e [q $dx]} else {move w [q [expr {-$dx}]]}
+  if {$dy >= 0} {move n [q $dy]} else {move s [q [expr {-$dy}]]}
+  select clear
+}
+
+# Resistors and capacitors are placed by the centre of their bounding box.
+proc centre {name cx cy} {
+  select cell $name
+  set b [box values]
+  shift $name [expr {$cx - ([lindex $b 0] + [lindex $b 2]) / 400.0}] [expr {$cy - ([lindex $b 1] + [lindex $b 3]) / 400.0}]
+}
+
 proc fet {name kind cx cy w l nf} {
   set p [sky130::sky130_fd_pr__${kind}_defaults]
   dict set p w $w
@@ -63,11 +77,7 @@ proc fet {name kind cx cy w l nf} {
   load lm_pa1
   select cell $name
   set outer [box values]
-  set dx [expr {$cx - ([lindex $outer 0] - [lindex $inner 0]) / 200.0}]
-  set dy [expr {$cy - ([lindex $outer 1] - [lindex $inner 1]) / 200.0}]
-  if {$dx >= 0} {move e [q $dx]} else {move w [q [expr {-$dx}]]}
-  if {$dy >= 0} {move n [q $dy]} else {move s [q [expr {-$dy}]]}
-  select clear
+  shift $name [expr {$cx - ([lindex $outer 0] - [lindex $inner 0]) / 200.0}] [expr {$cy - ([lindex $outer 1] - [lindex $inner 1]) / 200.0}]
 
   set pitch [expr {$l < 0.2 ? 0.48 : $l + 0.29}]
   set ::device($name) [list $cx $cy $w $nf $pitch]
@@ -432,13 +442,7 @@ dict set p nx 10
 dict set p guard 0
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xload {*}$p
-select cell xload
-set b [box values]
-set dx [expr {50.0 - ([lindex $b 0] + [lindex $b 2]) / 400.0}]
-set dy [expr {63.0 - ([lindex $b 1] + [lindex $b 3]) / 400.0}]
-if {$dx >= 0} {move e [q $dx]} else {move w [q [expr {-$dx}]]}
-if {$dy >= 0} {move n [q $dy]} else {move s [q [expr {-$dy}]]}
-select clear
+centre xload 50.0 63.0
 
 ring p 40.0 57.0 60.0 69.0
 rect metal1 [expr {50.0 - 4.5 * 1.89 - 0.655}] 66.5 [expr {50.0 + 4.5 * 1.89 + 0.655}] 68.025
@@ -460,13 +464,7 @@ dict set p w 6
 dict set p l 6
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xband1 {*}$p
-select cell xband1
-set b [box values]
-set dx [expr {66.5 - ([lindex $b 0] + [lindex $b 2]) / 400.0}]
-set dy [expr {62.0 - ([lindex $b 1] + [lindex $b 3]) / 400.0}]
-if {$dx >= 0} {move e [q $dx]} else {move w [q [expr {-$dx}]]}
-if {$dy >= 0} {move n [q $dy]} else {move s [q [expr {-$dy}]]}
-select clear
+centre xband1 66.5 62.0
 rect metal4 63.3 64.0 68.2 70.3
 rect metal3 60.1 60.5 63.2 63.5
 
