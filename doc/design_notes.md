@@ -31,7 +31,7 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Tap beside a dummy (diff/tap.3).** The lvt dummies of the pair sat 0.265 um from the tap ring of the pair's p-well. They were moved 0.1 um (left) and 0.15 um (right) inward.
 - **Small gate pads (met1.6).** The generator's gate pad of a one-finger 0.15 um device is 0.29 by 0.23 um, below the 0.083 um2 minimum area when no wire joins it. The inverters are contacted on their lower pads, so the unused upper pads were enlarged.
 - **Deep n-well ring (nwell.6 in KLayout, nwell.5a and 7 in Magic).** The n-well ring reached only 0.97 um inside the deep n-well edge, against 1.03 um. `signoff run signoff/lm_pa1.toml` failed DRC until the ring was widened.
-- **Output loading.** The extraction puts about 96 fF of wiring on each output (43 fF of it to `tail`, mostly from the drain strips of the pair beside its source strips, and 17 fF between the outputs), against the 20 fF that the schematic estimated. The lm_pa1 bandwidth falls from 1205 to 931 MHz at tt (`pa_ac`); the gain is unchanged.
+- **Output loading.** The extraction puts about 96 fF of wiring on each output (43 fF of it to `tail`, mostly from the drain strips of the pair beside its source strips, and 17 fF between the outputs), against the 20 fF that the schematic estimated. The lm_pa1 bandwidth falls from 1205 to 931 MHz at tt (`pa_ac`) and the gain is unchanged. The walk at tt stays at 197 ps (`walk`, with the other blocks still on schematics), so the band-limit capacitor was left as it is.
 
 ## lm_trim and the offset bench
 
