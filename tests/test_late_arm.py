@@ -1,0 +1,196 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import late_arm  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "late_arm_echo.txt"
+VDD = 1.8
+
+
+def timing(arm_rise, stops):
+    return {"arm_rise": arm_rise, "arm_fall": None, "crossing": 6e-9, "stops": np.array(stops)}
+
+
+# EDGES
+
+def test_edges_interpolate_between_points():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 0.4, 1.6, 1.8, 0.2])
+    assert late_arm.rising_edges(time, signal, 0.9) == pytest.approx([1.0 + 0.5 / 1.2])
+    assert late_arm.falling_edges(time, signal, 0.9) == pytest.approx([3.0 + 0.9 / 1.6])
+
+
+def test_edges_of_a_clock():
+    time = np.linspace(0.0, 10e-9, 10001)
+    clock = np.where((time % 4e-9) < 2e-9, VDD, 0.0)
+    rises = late_arm.rising_edges(time, clock, VDD / 2)
+    assert rises == pytest.approx([4e-9, 8e-9], abs=2e-12)
+
+
+# WAVEFORM FILE
+
+def test_case_file_gives_the_known_edges():
+    time, arm, difference, stop = late_arm.read_waves(CASE)
+    result = late_arm.echo_timing(time, arm, difference, stop, VDD)
+    assert result["arm_rise"] == pytest.approx(4.5e-9, abs=2e-12)
+    assert result["arm_fall"] == pytest.approx(40e-9, abs=2e-12)
+    # The offset crossing before the lobe is not the echo's crossing.
+    assert result["crossing"] == pytest.approx(6e-9, abs=2e-12)
+    assert result["stops"] == pytest.approx([6.7e-9], abs=2e-12)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(late_arm.BenchError):
+        late_arm.read_waves(tmp_path / "none.txt")
+
+
+def test_garbled_line_fails(tmp_path):
+    lines = CASE.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(late_arm.BenchError):
+        late_arm.read_waves(path)
+
+
+def test_short_line_fails(tmp_path):
+    lines = CASE.read_text().splitlines()
+    lines[50] = " ".join(lines[50].split()[:6])
+    path = tmp_path / "short.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(late_arm.BenchError):
+        late_arm.read_waves(path)
+
+
+def test_truncated_file_fails(tmp_path):
+    path = tmp_path / "truncated.txt"
+    path.write_text("\n".join(CASE.read_text().splitlines()[:20]) + "\n")
+    with pytest.raises(late_arm.BenchError):
+        late_arm.read_waves(path)
+
+
+def test_difference_is_p_minus_n():
+    time, arm, difference, stop = late_arm.read_waves(CASE)
+    assert difference.min() == pytest.approx(-0.06, abs=1e-6)
+    assert time[np.argmin(difference)] == pytest.approx(4e-9, abs=1e-11)
+    assert difference[0] == pytest.approx(-0.002, abs=1e-9)
+
+
+def test_echo_without_arm():
+    time = np.linspace(0.0, 20e-9, 2001)
+    difference = np.where(time < 6e-9, -0.05 * np.sin(np.pi * (time - 2e-9) / 4e-9), 0.02)
+    difference[time < 2e-9] = 0.0
+    result = late_arm.echo_timing(time, np.zeros_like(time), difference, np.zeros_like(time), VDD)
+    assert result["arm_rise"] is None
+    assert result["stops"].size == 0
+    assert result["crossing"] == pytest.approx(6e-9, abs=1e-11)
+
+
+def test_run_that_ends_before_the_lobe_fails():
+    time = np.linspace(0.0, 1.5e-9, 100)
+    flat = np.zeros_like(time)
+    with pytest.raises(late_arm.BenchError):
+        late_arm.echo_timing(time, flat, flat, flat, VDD)
+
+
+# VERDICTS
+
+def test_verdicts():
+    delay = 4.7e-9
+    assert late_arm.judge(timing(4.5e-9, []), delay) == "blocked"
+    assert late_arm.judge(timing(4.5e-9, [2e-9 + delay + 0.2e-9]), delay) == "marked"
+    assert late_arm.judge(timing(4.5e-9, [2e-9 + delay - 0.2e-9]), delay) == "marked"
+    assert late_arm.judge(timing(4.5e-9, [2e-9 + delay + 0.3e-9]), delay) == "late"
+    assert late_arm.judge(timing(4.5e-9, [2e-9 + delay - 0.3e-9]), delay) == "late"
+    assert late_arm.judge(timing(4.5e-9, [2e-9 + delay, 12e-9]), delay) == "late"
+    assert late_arm.judge(timing(None, [2e-9 + delay]), delay) == "late"
+
+
+def test_next_ring_edge_is_late():
+    delay = 4.7e-9
+    assert late_arm.judge(timing(7e-9, [2e-9 + delay + 6.5e-9]), delay) == "late"
+
+
+# AMPLITUDE SEARCH
+
+def law(amplitude, threshold=1.2e-6):
+    return 0.3e-9 * np.log((amplitude - threshold) / 1e-12)
+
+
+def test_interpolation_follows_a_logarithmic_curve():
+    amplitudes = [1.2e-6 + 1e-12 * np.exp(k) for k in (2.0, 5.0, 9.0)]
+    points = [(a, law(a)) for a in amplitudes]
+    target = law(1.2e-6 + 1e-12 * np.exp(6.5))
+    expected = 1.2e-6 + 1e-12 * np.exp(6.5)
+    forward = late_arm.next_amplitude(points, target, 1.2e-6)
+    backward = late_arm.next_amplitude(points[::-1], target, 1.2e-6)
+    assert forward == pytest.approx(expected, rel=1e-9)
+    assert backward == pytest.approx(expected, rel=1e-9)
+
+
+def test_target_below_every_lead_halves_the_overdrive():
+    points = [(1.3e-6, 1e-9), (1.25e-6, 0.5e-9)]
+    assert late_arm.next_amplitude(points, 0.0, 1.2e-6) == pytest.approx(1.225e-6)
+    assert late_arm.next_amplitude(points[::-1], 0.0, 1.2e-6) == pytest.approx(1.225e-6)
+
+
+def test_target_out_of_reach_below_the_resolution():
+    points = [(1.2e-6 + 1e-12, 0.1e-9)]
+    assert late_arm.next_amplitude(points, 0.0, 1.2e-6) is None
+
+
+def test_point_that_bends_the_curve_back_is_dropped():
+    points = [(1.21e-6, 0.2e-9), (1.22e-6, 0.1e-9), (1.24e-6, 0.6e-9)]
+    for order in (points, points[::-1]):
+        amplitude = late_arm.next_amplitude(order, 0.4e-9, 1.2e-6)
+        assert amplitude == pytest.approx(1.2e-6 + np.sqrt(0.01e-6 * 0.04e-6), rel=1e-9)
+
+
+def test_interpolation_needs_points():
+    with pytest.raises(late_arm.BenchError):
+        late_arm.next_amplitude([], 0.0, 1e-6)
+
+
+def test_interpolation_needs_points_above_the_floor():
+    with pytest.raises(late_arm.BenchError):
+        late_arm.next_amplitude([(1e-6, 1e-9)], 0.0, 1.1e-6)
+
+
+# SUMMARY
+
+def test_summary_counts_and_range_in_both_orders():
+    leads = [0.3e-9, None, -0.2e-9, 0.1e-9]
+    verdicts = ["marked", "blocked", "blocked", "late"]
+    for order in (slice(None), slice(None, None, -1)):
+        figures = late_arm.summarise(leads[order], verdicts[order])
+        assert figures["late_marks"] == 1
+        assert figures["echoes_stepped"] == 4
+        assert figures["echoes_marked"] == 1
+        assert figures["echoes_blocked"] == 2
+        assert figures["lead_min_ps"] == pytest.approx(-200.0)
+        assert figures["lead_max_ps"] == pytest.approx(300.0)
+        assert figures["lead_gap_ps"] == pytest.approx(300.0)
+
+
+def test_summary_needs_echoes():
+    with pytest.raises(late_arm.BenchError):
+        late_arm.summarise([], [])
+    with pytest.raises(late_arm.BenchError):
+        late_arm.summarise([1e-10], [])
+
+
+# WHOLE SCRIPT
+
+def test_script_without_signoff_environment_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "late_arm.py")], env=environment,
+                         capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    assert run.returncode != 0
+    assert "SIGNOFF_HEADER" in run.stderr
