@@ -36,13 +36,20 @@ xmcn cmp sense_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmcp cmp sense_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * GATE AND FIRST-EDGE LATCH
-* The block latch is transparent while arm is low, so it keeps the level of cmp at the arm edge.
-* A high level there means the echo crossed before arm, and the flop then clocks in zeros.
+* The block latch is transparent until close, so it keeps the level of cmp at that edge. A high
+* level there means the echo crossed before the flop was ready, and pass then stays low.
+* The flop leaves reset late (arm_buf, then its recovery) and takes an edge in that time, but
+* marks it late, at the reset release. pass is therefore held low until enable, one delay cell
+* after arm, and the latch closes a slow delay cell after enable, so no edge falls between the two.
+* stop holds pass high once hit is set, so the next ring edge cannot clock the flop back to zero.
 xarmbuf arm vss vss vdd vdd arm_buf sky130_fd_sc_hd__buf_1
-xarminv arm vss vss vdd vdd arm_n sky130_fd_sc_hd__inv_1
+xenable arm vss vss vdd vdd enable sky130_fd_sc_hd__dlygate4sd1_1
+xclose enable vss vss vdd vdd close sky130_fd_sc_hd__clkdlybuf4s50_1
+xarminv close vss vss vdd vdd arm_n sky130_fd_sc_hd__inv_1
 xblock cmp arm_n vss vss vdd vdd late sky130_fd_sc_hd__dlxtp_1
 xallow late vss vss vdd vdd allow sky130_fd_sc_hd__inv_1
-xfirst cmp allow arm_buf vss vss vdd vdd hit sky130_fd_sc_hd__dfrtp_1
+xpass allow enable stop vss vss vdd vdd pass sky130_fd_sc_hd__a21o_1
+xfirst cmp pass arm_buf vss vss vdd vdd hit sky130_fd_sc_hd__dfrtp_1
 
 * TRIM BYPASS AND DRIVER
 xbypass hit cmp trim vss vss vdd vdd stop_int sky130_fd_sc_hd__mux2_1

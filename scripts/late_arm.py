@@ -13,13 +13,16 @@ BUFFER_CELL = "sky130_fd_sc_hd__buf_4"
 ONSET = 2e-9
 REFERENCE_AMPLITUDE = 2e-6
 FLOOR_AMPLITUDE = 0.25e-6
-SEARCH_END = ONSET + 14e-9     # arm and the first crossing are over by then
+SEARCH_END = ONSET + 11e-9     # arm and the first crossing are over by then
 WINDOW_END = ONSET + 80e-9     # past the end of the widest arm window (ss_cold)
 PRINT_STEP = 2e-12
 MAX_STEP = 100e-12
-BISECTIONS = 18
+BISECTIONS = 16
+ATTEMPTS = 3
 RESOLUTION = 2e-12             # amplitude steps below this are lost in the solver's tolerances
-LEADS = np.round(np.arange(-0.5e-9, 0.5e-9 + 1e-15, 50e-12), 15)
+# The flop's reset race sits where cmp rises with arm, a comparator delay after the crossing
+# (0.37 ns at tt, 0.5 ns at ss_cold), so the steps reach past -0.5 ns.
+LEADS = np.round(np.arange(-0.8e-9, 0.5e-9 + 1e-15, 50e-12), 15)
 MARK_TOLERANCE = 250e-12
 TIMEOUT = 600
 
@@ -318,25 +321,27 @@ def main():
         leads, verdicts = [], []
         unreached = 0
         for target in LEADS[::-1]:
-            amplitude = next_amplitude(points, target, floor)
-            if amplitude is None:
-                unreached += 1
-                continue
-            timing = runner.echo(amplitude, WINDOW_END)
-            if timing["arm_rise"] is not None and timing["arm_fall"] is None:
-                raise BenchError(f"the arm window of {amplitude:.4e} A lasts past the run")
-            lead = lead_of(timing)
-            verdict = judge(timing, reference_delay)
-            if lead is None:
+            # An echo that does not arm still counts, and the same lead is tried again above it.
+            for _ in range(ATTEMPTS):
+                amplitude = next_amplitude(points, target, floor)
+                if amplitude is None:
+                    unreached += 1
+                    break
+                timing = runner.echo(amplitude, WINDOW_END)
+                if timing["arm_rise"] is not None and timing["arm_fall"] is None:
+                    raise BenchError(f"the arm window of {amplitude:.4e} A lasts past the run")
+                lead = lead_of(timing)
+                verdict = judge(timing, reference_delay)
+                leads.append(lead)
+                verdicts.append(verdict)
+                shown = "unarmed" if lead is None else f"{1e12 * lead:.1f} ps"
+                stops = " ".join(f"{1e9 * (t - ONSET):.3f}" for t in timing["stops"])
+                print(f"echo {1e9 * amplitude:.4f} nA, lead {shown}, stop at {stops or '-'} ns: "
+                      f"{verdict}", file=sys.stderr)
+                if lead is not None:
+                    points.append((amplitude, lead))
+                    break
                 floor = max(floor, amplitude)
-            else:
-                points.append((amplitude, lead))
-            leads.append(lead)
-            verdicts.append(verdict)
-            shown = "unarmed" if lead is None else f"{1e12 * lead:.1f} ps"
-            stops = " ".join(f"{1e9 * (t - ONSET):.3f}" for t in timing["stops"])
-            print(f"echo {1e9 * amplitude:.3f} nA, lead {shown}, stop at {stops or '-'} ns: {verdict}",
-                  file=sys.stderr)
         figures = summarise(leads, verdicts)
     except (BenchError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"late_arm: {error}", file=sys.stderr)
