@@ -261,7 +261,7 @@ class Runner:
         failure = LOG_FAILURES.search(text)
         if failure:
             raise BenchError(f"ngspice reported {failure.group(0).strip()!r}, see {log}")
-        if "late_arm run done" not in text:
+        if not re.search(r"^late_arm run done\s*$", text, re.MULTILINE):
             raise BenchError(f"the run did not finish, see {log}")
         time, arm, difference, stop = read_waves(self.workdir / data)
         if time[-1] < stop_time * (1 - 1e-6):

@@ -194,3 +194,69 @@ def test_script_without_signoff_environment_fails(tmp_path):
                          capture_output=True, text=True, timeout=60, cwd=tmp_path)
     assert run.returncode != 0
     assert "SIGNOFF_HEADER" in run.stderr
+
+
+# SIMULATOR FAILURES
+
+def fake_ngspice(tmp_path, log_text, code=0, data=None):
+    """An ngspice stand-in on PATH that writes the given log (and data) and exits with code."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    copy = f"cp {data} late_arm_01.txt\n" if data else ""
+    script.write_text("#!/bin/sh\n"
+                      "while [ $# -gt 0 ]; do if [ \"$1\" = -o ]; then shift; log=$1; fi; shift; done\n"
+                      f"cat > \"$log\" <<'END'\n{log_text}\nEND\n"
+                      f"{copy}exit {code}\n")
+    script.chmod(0o755)
+    return folder
+
+
+@pytest.mark.parametrize("log_text, code", [
+    ('echo "late_arm run done"', 0),
+    ("Error: unknown subckt\nlate_arm run done", 0),
+    ("doAnalyses: TRAN:  Timestep too small\nlate_arm run done", 0),
+    ("late_arm run done", 1),
+])
+def test_failed_simulation_fails(tmp_path, monkeypatch, log_text, code):
+    folder = fake_ngspice(tmp_path, log_text, code)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {late_arm.BUFFER_CELL} A VGND VNB VPB VPWR X\n.ends\n")
+    runner = late_arm.Runner(header, netlist, tmp_path, VDD)
+    with pytest.raises(late_arm.BenchError):
+        runner.echo(1e-6, late_arm.SEARCH_END)
+
+
+def test_run_without_data_fails(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, "late_arm run done")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {late_arm.BUFFER_CELL} A VGND VNB VPB VPWR X\n.ends\n")
+    runner = late_arm.Runner(header, netlist, tmp_path, VDD)
+    with pytest.raises(late_arm.BenchError, match="missing"):
+        runner.echo(1e-6, late_arm.SEARCH_END)
+
+
+def test_finished_run_gives_its_edges(tmp_path, monkeypatch):
+    folder = fake_ngspice(tmp_path, "late_arm run done", data=CASE)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no buffer here\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    library = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
+    library.mkdir(parents=True)
+    (library / "sky130_fd_sc_hd.spice").write_text(
+        f".subckt {late_arm.BUFFER_CELL} A VGND VNB VPB VPWR X\n.ends {late_arm.BUFFER_CELL}\n")
+    runner = late_arm.Runner(header, netlist, tmp_path, VDD)
+    result = runner.echo(1e-6, late_arm.SEARCH_END)
+    assert result["arm_rise"] == pytest.approx(4.5e-9, abs=2e-12)
+    assert result["stops"] == pytest.approx([6.7e-9], abs=2e-12)
+    assert late_arm.BUFFER_CELL in (tmp_path / "late_arm_buffer.spice").read_text()
+    assert "amp=1.000000e-06" in (tmp_path / "late_arm_01.sp").read_text()
