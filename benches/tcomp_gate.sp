@@ -61,12 +61,23 @@ xload stop 0 0 vddl vddl stop_load sky130_fd_sc_hd__buf_4
 
 .control
 set num_threads=1
-save v(arm) v(xtcomp.cmp) v(stop) v(vddt)
+save v(arm) v(xtcomp.cmp) v(stop) v(vddt) v(xtcomp.arm_buf) v(xtcomp.enable) v(xtcomp.arm_n)
 tran 5p 500n 0 20p
 let va = v(arm)
 let vc = v(xtcomp.cmp)
 let vs = v(stop)
 let half = mean(v(vddt))/2
+
+* GATE TIMING
+* From the first arm edge to the flop's reset input, to enable and to the closing of the latch.
+meas tran t_arm when v(arm)=$&half rise=1
+meas tran t_reset when v(xtcomp.arm_buf)=$&half rise=1
+meas tran t_enable when v(xtcomp.enable)=$&half rise=1
+meas tran t_close when v(xtcomp.arm_n)=$&half fall=1
+let reset_delay_ps = 1e12*(t_reset - t_arm)
+let enable_delay_ps = 1e12*(t_enable - t_arm)
+let close_delay_ps = 1e12*(t_close - t_arm)
+print reset_delay_ps enable_delay_ps close_delay_ps
 
 * EDGE SEARCH
 * Window k runs from 20 ns + k*period, with its arm edge near 0.5 ns into it.

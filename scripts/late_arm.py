@@ -19,7 +19,7 @@ PRINT_STEP = 2e-12
 MAX_STEP = 100e-12
 BISECTIONS = 16
 ATTEMPTS = 3
-RESOLUTION = 2e-12             # amplitude steps below this are lost in the solver's tolerances
+RESOLUTION = 2e-12             # smallest overdrive tried near the threshold
 # The flop's reset race sits where cmp rises with arm, a comparator delay after the crossing
 # (0.37 ns at tt, 0.5 ns at ss_cold), so the steps reach past -0.5 ns.
 LEADS = np.round(np.arange(-0.8e-9, 0.5e-9 + 1e-15, 50e-12), 15)
@@ -166,7 +166,7 @@ def next_amplitude(points, target, floor):
     Near the arming threshold the lead follows the logarithm of the overdrive, so the points are
     interpolated against log(amplitude - floor), where floor is the largest amplitude that did not
     arm. Below the smallest lead seen the overdrive is halved, because arming may end first, and
-    None is returned once the overdrive is below the resolution of the simulation.
+    None is returned once the overdrive is below RESOLUTION.
     """
     if not points:
         raise BenchError("no armed echo to interpolate from")

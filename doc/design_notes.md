@@ -46,7 +46,7 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 - The summing node sits at the inverter trip point and the mirror diode at its own Vgs, which gave a systematic offset of -3.9 to +2 mV over corners. A 6/0.5 NMOS mirror brings it to -1.1 to +1.3 mV at the comparator input.
 - pfet_01v8_lvt has no model bin below L=0.35; ngspice stops with "could not find a valid modelname".
 - **First edge lost at the arm edge.** The block latch closed about 40 ps after `arm`, but the flop left reset only after `arm_buf` (a buf_1 on 10 fF, 183 ps at tt and 350 ps at ss_cold) and its own recovery. A `cmp` edge in between was neither blocked nor taken, and `stop` came at the next ring edge, 4.5 ns later in a block sweep of the `cmp` edge against `arm` (lost at -81 ps at tt, at -117 and -67 ps at ss_cold).
-- **A later latch alone still marks late.** With only the latch's closing delayed (dlygate4sd3), no edge was lost, but the flop takes an edge that comes while it leaves reset and gives `hit` only at the reset release. Such a `stop` was up to 90 ps late at tt and 220 ps at ss_cold in the block sweep, and the first cut gave one 268 ps late in `late_arm` at ss_cold (arm 480 ps after the crossing). The fix holds the flop's D input (`pass`) low until `enable`, a dlygate4sd1 after `arm`, so that such an edge is refused, and closes the latch a clkdlybuf4s50 after `enable`, so that a refused edge is always blocked. `tcomp_gate` now blocks every edge up to 233 ps after `arm` and takes every edge from 283 ps on at tt, with 5 ps of extra delay at the boundary.
+- **A later latch alone still marks late.** With only the latch's closing delayed (dlygate4sd3), no edge was lost, but the flop takes an edge that comes while it leaves reset and gives `hit` only at the reset release. Such a `stop` was up to 90 ps late at tt and 220 ps at ss_cold in the block sweep, and the first cut gave one 268 ps late in `late_arm` at ss_cold (arm 480 ps after the crossing). The fix holds the flop's D input (`pass`) low until `enable`, a dlygate4sd1 after `arm`, so that such an edge is refused, and closes the latch a clkdlybuf4s50 after `enable`, so that a refused edge is always blocked. `tcomp_gate` now blocks every edge up to 257 ps after `arm` and takes every edge from 308 ps on at tt (427 and 477 ps at ss_cold), with at most 1 ps (21 ps at ss_cold) of extra delay at the boundary.
 - **dlygate4sd3 does not track the corners.** It gave 420 ps at tt, 409 ps at ss_cold and 273 ps at ff_cold, against 428, 742 and 292 ps for clkdlybuf4s50 and 141, 277 and 90 ps for dlygate4sd1 (arm edge to output, 30 fF on `arm`).
 - **Hold once taken.** Now that the latch can close after the flop has taken an edge, `late` may rise with `hit` already set, and the next ring edge would clock a zero. `pass` therefore also takes `stop`. Taking `hit` itself added 15 ps to every mark, because it loads the flop's weak output; `stop` (buf_2) does not notice the extra gate.
 - **Early echoes.** An echo whose `cmp` rose more than its high time (about 3 ns, the ring at the comparator is near 150 MHz) less the closing delay (0.6 ns at tt, 1.1 ns at ss_cold) before `arm` is still marked at the next ring edge, as in the first cut with 40 ps. Arming cannot come that late near the threshold: `late_arm` reached at most 1.1 ns after the crossing.
@@ -63,5 +63,5 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 - **Vectors lost between analyses.** In ngspice every transient opens a new plot, and `let` vectors of the old plot are no longer found. The `walk` bench keeps its running minimum and maximum in control variables instead.
 - **Figure names with a decimal point.** signoff reads `delay_ps_6.3u` as `delay_ps_6`. The `walk` levels are written in nA so that every name is a plain word.
 - **Loop probe.** The TIA's feedback paths all meet at `in`, so the `loop` bench breaks the loop at the gates of the input devices, not at RF. The clamp gate capacitance then shows up as the feedback capacitance it really is.
-- **Arming near its threshold.** The arm delay grows with the logarithm of the overdrive, so in `late_arm` the lead over the crossing moves from +0.5 to -0.5 ns within about 20 pA of a 1.2 uA echo (1e-5). Steps of 1 pA no longer give a monotonic lead, so the search stops below 2 pA and reports targets it could not reach.
+- **Arming near its threshold.** The arm delay grows with the logarithm of the overdrive, so in `late_arm` the lead over the crossing goes from +0.5 to -0.5 ns within about 0.25 nA of a 1.2 uA echo at tt (1.1 nA of 0.99 uA at ss_cold). The search therefore bisects the amplitude 16 times between 0.25 and 2 uA and then interpolates against the logarithm of the amplitude above the largest one that did not arm.
 - **Step size for the arm window.** A whole-receiver run of 82 ns at 2 ps throughout took 226 s. `trtol=1` with a 100 ps limit takes 952 steps and 10 s, and its arm, crossing and stop edges lie within 5, 0.2 and 7 ps of the 2 ps run (tt, 2 uA).
