@@ -23,6 +23,8 @@ RESOLUTION = 2e-12             # smallest overdrive tried near the threshold
 # The flop's reset race sits where cmp rises with arm, a comparator delay after the crossing
 # (0.37 ns at tt, 0.5 ns at ss_cold), so the steps reach past -0.5 ns.
 LEADS = np.round(np.arange(-0.8e-9, 0.5e-9 + 1e-15, 50e-12), 15)
+HOLE_LIMIT = 75e-12
+HOLE_FILLS = 4
 MARK_TOLERANCE = 250e-12
 TIMEOUT = 600
 
@@ -191,6 +193,18 @@ def next_amplitude(points, target, floor):
     return float(floor + np.exp(overdrive))
 
 
+def widest_hole(leads, low, high, limit):
+    """Middle of the widest gap between armed leads within low to high, if wider than limit."""
+    armed = np.sort([lead for lead in leads if lead is not None and low <= lead <= high])
+    if armed.size < 2:
+        return None
+    gaps = np.diff(armed)
+    widest = int(np.argmax(gaps))
+    if gaps[widest] <= limit:
+        return None
+    return 0.5 * (armed[widest] + armed[widest + 1])
+
+
 def summarise(leads, verdicts):
     """Figures over the stepped echoes: late count, counts by verdict and the armed lead range."""
     if len(leads) != len(verdicts) or not verdicts:
@@ -320,13 +334,15 @@ def main():
         # STEPPED LEADS
         leads, verdicts = [], []
         unreached = 0
-        for target in LEADS[::-1]:
+
+        def step(target):
             # An echo that does not arm still counts, and the same lead is tried again above it.
+            nonlocal floor, unreached
             for _ in range(ATTEMPTS):
                 amplitude = next_amplitude(points, target, floor)
                 if amplitude is None:
                     unreached += 1
-                    break
+                    return
                 timing = runner.echo(amplitude, WINDOW_END)
                 if timing["arm_rise"] is not None and timing["arm_fall"] is None:
                     raise BenchError(f"the arm window of {amplitude:.4e} A lasts past the run")
@@ -340,8 +356,20 @@ def main():
                       f"{verdict}", file=sys.stderr)
                 if lead is not None:
                     points.append((amplitude, lead))
-                    break
+                    return
                 floor = max(floor, amplitude)
+
+        for target in LEADS[::-1]:
+            step(target)
+
+        # HOLES
+        # The reset race is about one step wide, so a hole left by a missed target gets one more
+        # echo in its middle.
+        for _ in range(HOLE_FILLS):
+            target = widest_hole(leads, LEADS[0], LEADS[-1], HOLE_LIMIT)
+            if target is None:
+                break
+            step(target)
         figures = summarise(leads, verdicts)
     except (BenchError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"late_arm: {error}", file=sys.stderr)
