@@ -45,7 +45,7 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 - Standard-threshold inverters around the trip point were nearly off at 1.62 V, -20 C, so cmp sat at mid-rail with a +2 mV input. lvt inverters fix it.
 - The summing node sits at the inverter trip point and the mirror diode at its own Vgs, which gave a systematic offset of -3.9 to +2 mV over corners. A 6/0.5 NMOS mirror brings it to -1.1 to +1.3 mV at the comparator input.
 - pfet_01v8_lvt has no model bin below L=0.35; ngspice stops with "could not find a valid modelname".
-- **First edge lost at the arm edge.** The block latch closed about 40 ps after `arm`, but the flop left reset only after `arm_buf` (a buf_1 on 10 fF, 179 ps at tt and 334 ps at ss_cold) and its own recovery. A `cmp` edge in between was neither blocked nor taken, and `stop` came at the next ring edge. `tcomp_gate` on the first cut has one such window at tt (`cmp` 96 ps before `arm`) and two at ss_cold (129 and 78 ps before). `late_arm` on the first cut at ss_cold marks 4 of 27 echoes late, two of them at the next ring edge 7.7 ns later.
+- **First edge lost at the arm edge.** The block latch closed about 40 ps after `arm`, but the flop left reset only after `arm_buf` (a buf_1 on 10 fF, 179 ps at tt and 334 ps at ss_cold) and its own recovery. A `cmp` edge in between was neither blocked nor taken, and `stop` came at the next ring edge. `tcomp_gate` on the first cut has one such window at tt (`cmp` 96 ps before `arm`) and two at ss_cold (129 and 78 ps before). `late_arm` on the first cut at ss_cold marks 4 of 27 echoes late, two of them at the next ring edge 7.7 ns later. At tt the window lies between two of its echoes (leads of -299 and -357 ps), and `late_arm` misses it there.
 - **A later latch alone still marks late.** The flop takes an edge that comes while it leaves reset, but gives `hit` only at the reset release. With only the latch's closing delayed (a dlygate4sd3), no edge was lost, but such a `stop` was up to 90 ps late at tt and 220 ps at ss_cold in a block sweep, and the first cut's own `stop` comes up to 169 ps (tt) and 278 ps (ss_cold) late in `tcomp_gate`. The fix holds the flop's D input (`pass`) low until `enable`, a dlygate4sd1 after `arm`, so that such an edge is refused, and closes the latch a clkdlybuf4s50 after `enable`, so that a refused edge is always blocked. `tcomp_gate` now gives `enable` at 156 ps and the closing at 560 ps after `arm` at tt (291 and 959 ps at ss_cold). It blocks every edge up to 257 ps after `arm` and takes every edge from 308 ps on at tt (427 and 477 ps at ss_cold), at most 1 ps (21 ps at ss_cold) later than a normal mark.
 - **dlygate4sd3 does not track the corners.** It gave 420 ps at tt, 409 ps at ss_cold and 273 ps at ff_cold, against 428, 742 and 292 ps for clkdlybuf4s50 and 141, 277 and 90 ps for dlygate4sd1 (arm edge to output, 30 fF on `arm`).
 - **Hold once taken.** Now that the latch can close after the flop has taken an edge, `late` may rise with `hit` already set, and the next ring edge would clock a zero. `pass` therefore also takes `stop`. Taking `hit` instead added 15 ps to every mark, because it loads the flop's weak output. Taking `stop` adds 4 ps to every delay of `walk` at tt, and the walk itself is unchanged (195.5 ps).
