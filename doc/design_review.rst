@@ -77,8 +77,8 @@ lands.
        so it is never caught.
      - serious
      - The planted fault is a swapped MSB steering pair instead.
-     - The fault ``dac_msb_swap``, caught by ``offset_trimmed``. It runs
-       with ``--release`` only, because of its length.
+     - The fault ``dac_msb_swap``, caught by the ``pa_dac`` row at every
+       corner in each CI run, and by ``offset_trimmed`` with ``--release``.
    * - R8
      - The code is lost at every reset with no way to reload it, and an
        untrimmed part can hide a 2 uA echo from the arm threshold.
@@ -124,8 +124,7 @@ simulation where a circuit existed.
      - ``lm_tcomp`` samples ``cmp`` when ``arm`` rises and blocks the latch
        until ``arm`` falls if ``cmp`` is already high.
      - Built in ``lm_tcomp`` and seen in a development run at tt only. A
-       bench case (an amplitude sweep through the threshold on the whole
-       receiver): pending.
+       bench case on the whole receiver: ``late_arm`` (see T5).
    * - S3
      - The start-up bench compares the bias with its own final value, so a
        bias stuck at zero current passes.
@@ -140,3 +139,77 @@ simulation where a circuit existed.
      - ``load`` is synchronous and needs one rising ``clk`` edge while high;
        the datasheet states it.
      - ``lm_trim`` test bench (reload with exactly one edge).
+
+Third review
+------------
+
+The first cut as built and the revised plan were read again before the
+second cut. The findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Clamps referred to ``out`` follow (1+A0) times the excursion of
+       ``in`` and look like tens of ohms near onset. Walk was met by a tuned
+       cancellation with 11 ps to spare at ss_cold.
+     - serious
+     - Clamps referred to the rest level of ``in`` through a replica of the
+       input device's operating point.
+     - ``walk`` at every corner, ``walk_cap`` at tt, ``walk_trimmed`` over 8
+       samples at ss_cold. Extracted core: pending until ``lm_tia`` is drawn.
+   * - T2
+     - A MOS clamp driven at its source cannot give a 20 to 40 mV dead zone
+       and 300 to 800 Ohm beyond it.
+     - serious
+     - Budget as a knee: at most 0.4 uA at rest and at most 800 Ohm within
+       150 mV of rest, with the gates driven from the amplified excursion.
+     - ``clamp`` at every corner.
+   * - T3
+     - At power-up the 1 uF DC block starts at 0 V and RL alone charges it
+       with a time constant near 1 ms, so a trim after a 150 us reset runs
+       with the TIA saturated.
+     - serious
+     - ``lm_tia`` sources a charging current while ``settle`` is high,
+       stopped as ``in`` reaches the replica level.
+     - ``tia_settle`` at every corner. The whole-receiver power-up bench:
+       pending.
+   * - T4
+     - An AC reading of the TIA input capacitance cannot catch a 100 fF
+       strap, because the closed loop makes the input look inductive.
+     - serious
+     - The ``lm_tia`` row reads the extracted wiring capacitance on ``in``
+       from the netlist.
+     - The fault ``in_strap``: pending until ``lm_tia`` is drawn.
+   * - T5
+     - The block latch of ``lm_tcomp`` closes before the first-edge flop
+       leaves reset, so a rising ``cmp`` in that gap is lost and a later edge
+       gives ``stop``.
+     - serious
+     - The flop takes edges only after a delay that covers its recovery, and
+       the block latch closes after that delay, so an edge is either taken
+       or blocked. The flop holds once it has taken an edge.
+     - ``tcomp_gate`` (the block alone, first ``cmp`` edge stepped across
+       ``arm``) and ``late_arm`` (whole receiver, arm lead stepped from -0.8
+       to +0.5 ns), both at tt and ss_cold. On the first cut ``late_arm``
+       gave four late marks at ss_cold.
+   * - T6
+     - The new rows as first written add 230 to 350 CPU minutes.
+     - serious
+     - Eight samples of five amplitudes for the trimmed walk, capacitance at
+       tt in CI, a fine step only around measured edges, and every sample
+       and capacitance its own run.
+     - The whole run's wall time, stated with each landing.
+   * - T7
+     - Supply ripple reaches the comparator input amplified about 10 times
+       through RL and the single-ended ``ref``.
+     - serious
+     - Reported, with a supply-noise requirement in the datasheet.
+     - ``psrr``: pending.
+
