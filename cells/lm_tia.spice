@@ -56,14 +56,14 @@ xmbn1 gn pb pbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 p
 xmbn2 pbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdp gp gp sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=13.05 pd=82.4 ps=92.7   $ copy of the clamp
 xmdn gn gn sn1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=41.2 ps=51.5   $ copy of the clamp
-xccp out gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xccn out gn sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+xccp out gp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xccn out gn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * CLAMPS
 xmcp vss gp sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=13.05 pd=82.4 ps=92.7
-xrsp sp in vss sky130_fd_pr__res_high_po w=2.85 l=1.3   $ 150 Ohm floor past the knee
+xrsp sp in vss sky130_fd_pr__res_high_po w=5.7 l=0.3   $ 150 Ohm floor past the knee
 xmcn vdd gn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=41.2 ps=51.5
-xrsn sn in vss sky130_fd_pr__res_high_po w=2.85 l=2   $ 230 Ohm floor past the knee
+xrsn sn in vss sky130_fd_pr__res_high_po w=5.7 l=0.5   $ 230 Ohm floor past the knee
 
 * SETTLE SWITCH
 xms in settle out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.19 pd=23 ps=25
