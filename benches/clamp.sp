@@ -22,9 +22,9 @@ xpa1 vdd 0 out ref p1p p1n code4 code3 code2 code1 code0 ib_pa1 lm_pa1
 * The clamp currents are read across their series resistors, whose values these copies give
 * at the corner. They must match xrsp and xrsn in lm_tia.
 icalp 0 rcalp 100u
-xrcalp rcalp 0 0 sky130_fd_pr__res_high_po w=5.7 l=0.3
+xrcalp rcalp 0 0 sky130_fd_pr__res_high_po w=5.7 l=0.7
 icaln 0 rcaln 100u
-xrcaln rcaln 0 0 sky130_fd_pr__res_high_po w=5.7 l=0.5
+xrcaln rcaln 0 0 sky130_fd_pr__res_high_po w=5.7 l=1.05
 
 .control
 set num_threads=1

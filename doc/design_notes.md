@@ -13,6 +13,19 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 - **A clamp referred to the input level.** An experiment with an ideal clamp referred to the DC level of `in` (dead zone of 25 mV, 800 Ohm beyond it) gave 44 ps of TIA walk over 2 uA to 2 mA, against about 300 ps for the clamps taken from `out`. A clamp referred to a replica of the input level is the way to more margin, and is not built yet.
 - **Model bins.** Outside signoff, some nfet_01v8 sizes (w=4 nf=2 at l=1) stop ngspice with "Dsub is negative". signoff runs ngspice with `ngbehavior=hsa` and `ng_nomodcheck`. Private runs now use the same start-up file so that they match the sign-off runs.
 
+Second cut, clamps referred to a replica of the rest level and a DC-block charger.
+
+- **Replica offset.** A 1/32 copy of M1, the cascode, the boost source and RL, with its input tied to its output, sits 3 to 8 mV above the rest level of `in` (3.3 mV at ff_cold, 7.7 mV at ss_cold, from an operating point of the whole TIA). M1r was widened by 5 % to carry the share of the feed-forward device. The offset is small against the clamp knee and is used as it is.
+- **Bias chain that stops ngspice.** An nfet_01v8 of 0.42/20 in the clamp bias chain made the operating point fail with NaN at ss_cold and ss_hot (tt and ff_cold ran). The chain is now six 0.42/10 devices in series.
+- **Clamp current at rest above the diode ratio.** With the bias diode at half the clamp width, the PMOS clamp carried 0.36 uA at tt and 0.50 uA at ff_cold instead of about 0.1 uA, because its drain sees 0.76 V and the diode's only 0.12 V, and the lvt device at L=0.35 has strong DIBL. The diode is now the same size as the clamp and its current 25 nA, which gives 0.06 to 0.24 uA over corners (`clamp`).
+- **PMOS clamp too weak at +150 mV.** With the gate divider at one fifth, the `clamp` bench gave 1.9 kOhm at +150 mV at tt. `out` bottoms near 0.1 V there, so the gate moved only 130 mV. The PMOS diode now takes its source from a tap at one half of the excursion of `out` (the NMOS diode at 0.35), and the clamp is 80 um wide.
+- **Charger stopped by the settle switch drop.** The first charger sensed `out` and fed `out`, so `out` sat up to 1 V above `in` (the settle switch saturates at a few mA) and the charger throttled itself with `in` at 0.60 V at 150 us (`tia_settle`, tt). The charger now senses and feeds `in` directly.
+- **Charger throttled by its own switch.** The 2/0.5 device between the comparator and the charger mirror needed 1.2 V of gate drive for its 200 uA, so the current tapered from `in` = 0.68 V and `in` was still 14 mV low at 150 us. It is now a 10/0.15 switch in series with a 280 uA mirror, and the comparator uses L=1 devices for gain.
+- **Charger offset and the slow last millivolts.** Near the rest level M1 alone closes the gap with a time constant near 40 us (1 uF against about 25 mS). With the comparator offset at 8 mV below the replica the charger stopped 14 mV short and `settle_us` was 145 at tt. At about 3 mV the charger brings `in` to within 5 mV of its final level by 79 us at tt and 115 us at ss_cold.
+- **Clamps near 460 Ohm came early at 2 mA.** The first replica clamps (PMOS 80 um behind 150 Ohm, NMOS 40 um behind 230 Ohm, gates moved by capacitors from `out` at about a third) walked 504 ps at tt (`walk`): the 2 mA stop edge came 480 ps before the 2 uA one, and `in` swung 0.44 V. Series resistors of 460 Ohm made it worse (570 ps early) and gates without the capacitors worse still (2 mA 470 ps early, 200 uA 220 ps early). A large echo needs a clamp that holds `in` harder than a linear 460 Ohm, because the TIA output and the post-amplifiers already bring the 2 mA edge about 190 ps earlier than the 2 uA edge, measured from the input crossing (tt).
+- **Gate capacitance multiplied by the drive.** Wider clamps (160/80 um, then 320/160 um) made walk worse (361 and 478 ps at tt). The capacitors that drive a gate also turn its gate-source capacitance into a Miller capacitance at `in` for small echoes (the 2 uA edge came 350 ps later at 320/160 um), and it disappears once `out` saturates, so large echoes come early. The clamps stay at 80/40 um and the drive comes from larger coupling capacitors.
+- **A MOS capacitor for large echoes did nothing.** A 100 to 200 um PMOS varactor at `in` with its gate on a quiet replica node moved no edge by more than 10 ps, and was dropped.
+
 ## lm_pa1 and lm_pa2
 
 - lm_pa1 tail in triode at the TIA level. An lvt pair at gm/Id 9 needs Vgs about 0.66 V at 0.6 mA, so with the input at 0.74 V the tail sat at 0.08 V. Fixed by running the pair near weak inversion (200/0.2, gm/Id about 19), tying its p-well (deep n-well) to the tail (about 20 mV), and widening the tail to 1200/1 (about 20 mV). The lowest usable input level is now 0.71 V at tt and 0.76 V at ss_cold. Because gm/Id is high, gain 4 needs only about 0.25 V across the loads, so the lm_pa1 output sits at vdd - 0.25 V and not at vdd - 0.45 V.
