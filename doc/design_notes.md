@@ -10,21 +10,24 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 - **Clamps that damp too hard near onset.** With the clamp gates taken from `out`, the clamp current follows (1+A0) times the input excursion, so near onset the clamps look like a few tens of ohms at `in`. At 200 uA `in` then sits on a plateau and the crossing comes late, while at 2 mA the input swings further than a linear 460 Ohm would allow and the crossing comes early. The post-amplifiers add to the second effect, because a limited echo leaves a resistor-loaded stage sooner than a small one. The first cut walked 333 ps at tt, 398 ps at ss_cold, 436 ps at ss_hot and 254 ps at ff_cold (`walk`).
 - **Walk tuning.** The clamp width and level shifts were swept on the TIA and both post-amplifiers with the real `lm_bias`, at all four corners at once, because a point tuned at tt alone broke at ss_hot (a 2 mA crossing 1 ns early). The PMOS clamp went from 60 to 100 um with a larger shift, and the `lm_pa1` band-limit capacitor was halved so that limited echoes come out less early. Walk is now 196 ps at tt, 239 ps at ss_cold, 215 ps at ss_hot and 218 ps at ff_cold, and the noise rose from 103 to 118 nA at tt (136 nA at ss_hot, `noise`).
 - **NMOS clamp on at rest.** One swept point shifted the NMOS clamp gate by 0.6 V, which left it conducting 8.5 uA at rest. It damped the small echo so much that the 2 uA echo was no longer armed at ff_cold. The shift resistor went back to 30 um, which leaves both clamps below 0.4 uA at rest.
-- **A clamp referred to the input level.** An experiment with an ideal clamp referred to the DC level of `in` (dead zone of 25 mV, 800 Ohm beyond it) gave 44 ps of TIA walk over 2 uA to 2 mA, against about 300 ps for the clamps taken from `out`. A clamp referred to a replica of the input level is the way to more margin, and is not built yet.
+- **A clamp referred to the input level.** An experiment with an ideal clamp referred to the DC level of `in` (dead zone of 25 mV, 800 Ohm beyond it) gave 44 ps of TIA walk over 2 uA to 2 mA, against about 300 ps for the clamps taken from `out`. A clamp referred to a replica of the input level was expected to give more margin. It is built in the second cut below.
 - **Model bins.** Outside signoff, some nfet_01v8 sizes (w=4 nf=2 at l=1) stop ngspice with "Dsub is negative". signoff runs ngspice with `ngbehavior=hsa` and `ng_nomodcheck`. Private runs now use the same start-up file so that they match the sign-off runs.
 
 Second cut, clamps referred to a replica of the rest level and a DC-block charger.
 
 - **Replica offset.** A 1/32 copy of M1, the cascode, the boost source and RL, with its input tied to its output, sits 3 to 8 mV above the rest level of `in` (3.3 mV at ff_cold, 7.7 mV at ss_cold, from an operating point of the whole TIA). M1r was widened by 5 % to carry the share of the feed-forward device. The offset is small against the clamp knee and is used as it is.
-- **Bias chain that stops ngspice.** An nfet_01v8 of 0.42/20 in the clamp bias chain made the operating point fail with NaN at ss_cold and ss_hot (tt and ff_cold ran). The chain is now six 0.42/10 devices in series.
-- **Clamp current at rest above the diode ratio.** With the bias diode at half the clamp width, the PMOS clamp carried 0.36 uA at tt and 0.50 uA at ff_cold instead of about 0.1 uA, because its drain sees 0.76 V and the diode's only 0.12 V, and the lvt device at L=0.35 has strong DIBL. The diode is now the same size as the clamp and its current 25 nA, which gives 0.06 to 0.24 uA over corners (`clamp`).
-- **PMOS clamp too weak at +150 mV.** With the gate divider at one fifth, the `clamp` bench gave 1.9 kOhm at +150 mV at tt. `out` bottoms near 0.1 V there, so the gate moved only 130 mV. The PMOS diode now takes its source from a tap at one half of the excursion of `out` (the NMOS diode at 0.35), and the clamp is 80 um wide.
+- **Bias chain that stops ngspice.** An nfet_01v8 of 0.42/20 in the clamp bias chain made the operating point fail with NaN at ss_cold and ss_hot (tt and ff_cold ran). The chains are now built of 0.42/10 devices in series.
+- **Clamp current at rest above the diode ratio.** With the bias diode at half the clamp width, the PMOS clamp carried 0.36 uA at tt and 0.50 uA at ff_cold instead of about 0.1 uA, because its drain sees 0.76 V and the diode's only 0.12 V, and the lvt device at L=0.35 has strong DIBL. The diode is now twice the clamp width and carries 12 nA (33 nA for the NMOS diode), which leaves 0.016 to 0.13 uA in the PMOS clamp and 0.019 to 0.036 uA in the NMOS clamp over the four corners (`clamp`).
+- **PMOS clamp too weak at +150 mV.** With the gate divider at one fifth, the `clamp` bench gave 1.9 kOhm at +150 mV at tt. `out` bottoms near 0.1 V there, so the gate moved only 130 mV. The PMOS diode now takes its source from a tap at one half of the excursion of `out` (the NMOS diode at 0.35), and the clamp is 80 um wide. The `clamp` bench now gives 352 to 531 Ohm at +150 mV and 183 to 473 Ohm at -150 mV over the four corners, both worst at ss_hot.
 - **Charger stopped by the settle switch drop.** The first charger sensed `out` and fed `out`, so `out` sat up to 1 V above `in` (the settle switch saturates at a few mA) and the charger throttled itself with `in` at 0.60 V at 150 us (`tia_settle`, tt). The charger now senses and feeds `in` directly.
 - **Charger throttled by its own switch.** The 2/0.5 device between the comparator and the charger mirror needed 1.2 V of gate drive for its 200 uA, so the current tapered from `in` = 0.68 V and `in` was still 14 mV low at 150 us. It is now a 10/0.15 switch in series with a 280 uA mirror, and the comparator uses L=1 devices for gain.
 - **Charger offset and the slow last millivolts.** Near the rest level M1 alone closes the gap with a time constant near 40 us (1 uF against about 25 mS). With the comparator offset at 8 mV below the replica the charger stopped 14 mV short and `settle_us` was 145 at tt. At about 3 mV the charger brings `in` to within 5 mV of its final level by 79 us at tt and 115 us at ss_cold.
 - **Clamps near 460 Ohm came early at 2 mA.** The first replica clamps (PMOS 80 um behind 150 Ohm, NMOS 40 um behind 230 Ohm, gates moved by capacitors from `out` at about a third) walked 504 ps at tt (`walk`): the 2 mA stop edge came 480 ps before the 2 uA one, and `in` swung 0.44 V. Series resistors of 460 Ohm made it worse (570 ps early) and gates without the capacitors worse still (2 mA 470 ps early, 200 uA 220 ps early). A large echo needs a clamp that holds `in` harder than a linear 460 Ohm, because the TIA output and the post-amplifiers already bring the 2 mA edge about 190 ps earlier than the 2 uA edge, measured from the input crossing (tt).
 - **Gate capacitance multiplied by the drive.** Wider clamps (160/80 um, then 320/160 um) made walk worse (361 and 478 ps at tt). The capacitors that drive a gate also turn its gate-source capacitance into a Miller capacitance at `in` for small echoes (the 2 uA edge came 350 ps later at 320/160 um), and it disappears once `out` saturates, so large echoes come early. The clamps stay at 80/40 um and the drive comes from larger coupling capacitors.
 - **A MOS capacitor for large echoes did nothing.** A 100 to 200 um PMOS varactor at `in` with its gate on a quiet replica node moved no edge by more than 10 ps, and was dropped.
+- **Plateau at middle amplitudes, worst when cold.** Larger coupling capacitors and series resistors of 20 to 60 Ohm pulled the 2 mA edge back (a probe run at tt went from 286 to 193 ps over 2 uA, 200 uA, 630 uA and 2 mA), but the clamps then snap on just past the TIA's linear range and hold `in` on a plateau, so 200 and 630 uA come late. The subthreshold knee is sharper when cold, and the plateau with it: one such point walked 259 ps at ff_cold and 284 ps at ss_cold (`walk`). Halving the bias of both clamps moved the knee out by a few millivolts and helped at tt only. Series resistors of 150/230 Ohm flatten the plateau but let 2 mA come early again (296 ps at tt), and a second, standard-threshold clamp pair for large echoes did not change that.
+- **Walk of the second cut.** With 12 nA and 33 nA in the bias diodes, diodes twice the clamp width, and 40/60 Ohm in series, walk is 219 ps at tt, 268 ps at ss_cold, 212 ps at ss_hot and 232 ps at ff_cold (`walk`). That misses the 200 ps aim at every corner and the 250 ps limit at ss_cold. The first cut's clamps with this charger walked 199 ps at tt and 266 ps at ss_cold, 27 ps more than the first cut there with the charger on `in` as the only change at that node, and they carry 0.68 uA at rest at ss_hot (`clamp`), so they were not taken back.
+- **20 mA echoes marked late.** The 20 mA echo is marked about 2.1 ns after the 2 uA echo at every corner (`walk_wide_pp_ps` 2175 ps at tt, against 406 ps for the first cut). This stretch row is not met, and its cause has not been analysed yet.
 
 ## lm_pa1 and lm_pa2
 
