@@ -21,7 +21,7 @@ Second cut, clamps referred to a replica of the rest level and a DC-block charge
 - **PMOS clamp too weak at +150 mV.** With the gate divider at one fifth, the `clamp` bench gave 1.9 kOhm at +150 mV at tt. `out` bottoms near 0.1 V there, so the gate moved only 130 mV. The PMOS diode now takes its source from a tap at one half of the excursion of `out` (the NMOS diode at 0.35), and the clamp is 80 um wide. The `clamp` bench now gives 352 to 531 Ohm at +150 mV and 183 to 473 Ohm at -150 mV over the four corners, both worst at ss_hot.
 - **Charger stopped by the settle switch drop.** The first charger sensed `out` and fed `out`, so `out` sat up to 1 V above `in` (the settle switch saturates at a few mA) and the charger throttled itself with `in` at 0.60 V at 150 us (`tia_settle`, tt). The charger now senses and feeds `in` directly.
 - **Charger throttled by its own switch.** The 2/0.5 device between the comparator and the charger mirror needed 1.2 V of gate drive for its 200 uA, so the current tapered from `in` = 0.68 V and `in` was still 14 mV low at 150 us. It is now a 10/0.15 switch in series with a 280 uA mirror, and the comparator uses L=1 devices for gain.
-- **Charger offset and the slow last millivolts.** Near the rest level M1 alone closes the gap with a time constant near 40 us (1 uF against about 25 mS). With the comparator offset at 8 mV below the replica the charger stopped 14 mV short and `settle_us` was 145 at tt. At about 3 mV the charger brings `in` to within 5 mV of its final level by 79 us at tt and 115 us at ss_cold.
+- **Charger offset and the slow last millivolts.** Near the rest level M1 alone closes the gap with a time constant near 40 us (1 uF against about 25 mS). With the comparator offset at 8 mV below the replica the charger stopped 14 mV short and `settle_us` was 145 at tt. At about 3 mV the charger brings `in` to within 5 mV of its final level by 80 us at tt, 116 us at ss_cold, 93 us at ss_hot and 65 us at ff_cold (`tia_settle`). The 5 mV band is enough because the level left with settle high is then corrected through RF with a time constant near 460 us, which moves `out` by about 0.1 V over milliseconds, and `ref` follows that within its 200 ns.
 - **Clamps near 460 Ohm came early at 2 mA.** The first replica clamps (PMOS 80 um behind 150 Ohm, NMOS 40 um behind 230 Ohm, gates moved by capacitors from `out` at about a third) walked 504 ps at tt (`walk`): the 2 mA stop edge came 480 ps before the 2 uA one, and `in` swung 0.44 V. Series resistors of 460 Ohm made it worse (570 ps early) and gates without the capacitors worse still (2 mA 470 ps early, 200 uA 220 ps early). A large echo needs a clamp that holds `in` harder than a linear 460 Ohm, because the TIA output and the post-amplifiers already bring the 2 mA edge about 190 ps earlier than the 2 uA edge, measured from the input crossing (tt).
 - **Gate capacitance multiplied by the drive.** Wider clamps (160/80 um, then 320/160 um) made walk worse (361 and 478 ps at tt). The capacitors that drive a gate also turn its gate-source capacitance into a Miller capacitance at `in` for small echoes (the 2 uA edge came 350 ps later at 320/160 um), and it disappears once `out` saturates, so large echoes come early. The clamps stay at 80/40 um and the drive comes from larger coupling capacitors.
 - **A MOS capacitor for large echoes did nothing.** A 100 to 200 um PMOS varactor at `in` with its gate on a quiet replica node moved no edge by more than 10 ps, and was dropped.
