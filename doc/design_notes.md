@@ -28,6 +28,7 @@ Second cut, clamps referred to a replica of the rest level and a DC-block charge
 - **Plateau at middle amplitudes, worst when cold.** Larger coupling capacitors and series resistors of 20 to 60 Ohm pulled the 2 mA edge back (a probe run at tt went from 286 to 193 ps over 2 uA, 200 uA, 630 uA and 2 mA), but the clamps then snap on just past the TIA's linear range and hold `in` on a plateau, so 200 and 630 uA come late. The subthreshold knee is sharper when cold, and the plateau with it: one such point walked 259 ps at ff_cold and 284 ps at ss_cold (`walk`). Halving the bias of both clamps moved the knee out by a few millivolts and helped at tt only. Series resistors of 150/230 Ohm flatten the plateau but let 2 mA come early again (296 ps at tt), and a second, standard-threshold clamp pair for large echoes did not change that.
 - **Walk of the second cut.** With 12 nA and 33 nA in the bias diodes, diodes twice the clamp width, and 40/60 Ohm in series, walk is 219 ps at tt, 268 ps at ss_cold, 212 ps at ss_hot and 232 ps at ff_cold (`walk`). That misses the 200 ps aim at every corner and the 250 ps limit at ss_cold. The first cut's clamps with this charger walked 199 ps at tt and 266 ps at ss_cold, 27 ps more than the first cut there with the charger on `in` as the only change at that node, and they carry 0.68 uA at rest at ss_hot (`clamp`), so they were not taken back.
 - **20 mA echoes marked late.** The 20 mA echo is marked about 2.1 ns after the 2 uA echo at every corner (`walk_wide_pp_ps` 2175 ps at tt, against 406 ps for the first cut). This stretch row is not met, and its cause has not been analysed yet.
+- **Longer whole-receiver runs.** `function` now takes about 18 CPU minutes a corner against 8 for the first cut (tt and ss_cold, four runs sharing the machine), and `walk` about 10. The coupling capacitors and the extra nodes of the clamp drive are the likely cause. This was not measured apart.
 
 ## lm_pa1 and lm_pa2
 
