@@ -65,7 +65,7 @@ walk-cap: rtl layout
 	$(SIGNOFF) sim signoff/linmark.toml walk --corner ss_cold --at capd=1.35p,1.65p
 
 crossed: rtl layout
-	$(SIGNOFF) sim signoff/crossed/linmark.toml bias_op startup loop clamp pa_ac pa_dac comp_tran function walk --corner $(CROSSED)
+	$(SIGNOFF) sim signoff/crossed/linmark.toml bias_op startup loop clamp tia_settle pa_ac pa_dac comp_tran tcomp_gate function walk --corner $(CROSSED)
 
 clean:
 	rm -rf build
