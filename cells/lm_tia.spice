@@ -7,7 +7,6 @@ xmb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.1
 xmb3 cas pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 25 uA for the cascode gate
 xmb4 cas cas ncs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb4 ncs vss vss sky130_fd_pr__res_high_po w=0.69 l=24     $ 0.25 V for the drain of M1
-xmb5 gp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ level-shift current, PMOS clamp
 * The cascode gate is decoupled, because it otherwise bounces with node a and slows the recovery.
 xcdc1 vss cas vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9
 
@@ -16,7 +15,6 @@ xcdc1 vss cas vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=2.9 pd=22
 * to about 1 MHz, well below the band. Without it the bias noise was half the total.
 xrpf pb pbf vss sky130_fd_pr__res_high_po w=0.69 l=80
 xcdc2 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=45.8 ps=45.8
-xmb6 gn pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.46 as=0.46 pd=3.8 ps=3.8    $ level-shift current, NMOS clamp
 
 * CORE: BOOSTED CASCODE
 * M1 runs at about 3.5 mA for gm; the boost source carries most of it so that RL stays large.
@@ -32,19 +30,62 @@ xm3 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 * FEEDBACK
 xrf in out vss sky130_fd_pr__res_high_po w=0.69 l=24.3
 
+* REPLICA OF THE REST LEVEL
+* A 1/32 copy of M1, the cascode, the boost source and RL, with its input tied to its output
+* as RF ties them at DC. M1r is 5 % wide to stand in for the feed-forward device.
+xm1r ar rep vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 nf=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xm2r rep cas ar vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpr ar pbf vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.5 nf=1 ad=1.81 as=1.81 pd=13.1 ps=13.1
+xrlr vdd rep vss sky130_fd_pr__res_high_po w=0.69 l=62
+xcrep vss rep vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9
+
+* CLAMP DRIVE
+* Node s follows the output excursion from the replica level at one fifth, so each clamp gate
+* moves about four times the excursion of in. The capacitors give the same fifth at the echo's
+* frequencies, because the bias diodes are far too slow to follow.
+xrdo out sp1 vss sky130_fd_pr__res_high_po w=0.69 l=21.2
+xrdm sp1 sn1 vss sky130_fd_pr__res_high_po w=0.69 l=6.4
+xrdr sn1 rep vss sky130_fd_pr__res_high_po w=0.69 l=14.9
+xmbp1 gp ib nbp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 25 nA, six in series
+xmbp2 nbp1 ib nbp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp3 nbp2 ib nbp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp4 nbp3 ib nbp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp5 nbp4 ib nbp5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp6 nbp5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbn1 gn pb pbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 65 nA, two in series
+xmbn2 pbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdp gp gp sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=13.05 pd=82.4 ps=92.7   $ copy of the clamp
+xmdn gn gn sn1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=41.2 ps=51.5   $ copy of the clamp
+xccp out gp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xccn out gn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * CLAMPS
-* Gates shifted from the output. The shifts and the PMOS width come from walk sweeps at all four
-* corners: 25 uA flows from about 0.2 V across RF in the PMOS clamp and 0.4 V in the NMOS clamp
-* at tt (0.4 V and 0.65 V at ss_cold).
-xrlsp out gp vss sky130_fd_pr__res_high_po w=0.69 l=7
-xmpf vss gp sp sp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=103 ps=124
-xrsp sp in vss sky130_fd_pr__res_high_po w=2.85 l=0.3
-xrlsn gn out vss sky130_fd_pr__res_high_po w=0.69 l=30
-xmnf vdd gn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.6 pd=12 ps=13
-xrsn sn in vss sky130_fd_pr__res_high_po w=2.85 l=2
+xmcp vss gp sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=13.05 pd=82.4 ps=92.7
+xrsp sp in vss sky130_fd_pr__res_high_po w=5.7 l=0.3   $ 150 Ohm floor past the knee
+xmcn vdd gn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=41.2 ps=51.5
+xrsn sn in vss sky130_fd_pr__res_high_po w=5.7 l=0.5   $ 230 Ohm floor past the knee
 
 * SETTLE SWITCH
 xms in settle out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.19 pd=23 ps=25
+
+* DC-BLOCK CHARGER
+* While settle is high, up to 8 mA flows into in until in comes within about 8 mV of the
+* replica level. The wider rep device sets that offset, so the
+* last few millivolts are left to M1, which then settles without fighting the charger.
+xmsi settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsip settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmct tc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ 10 uA
+xmcs tp settleb tc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpa da in tp tp sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb db rep tp tp sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=5.0 ps=5.0
+xmnb db db vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmna da db vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdo da settleb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmg gch da gs vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
+xmgs gs ib vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=8.12 as=8.7 pd=64.1 ps=68.7   $ 280 uA
+xmchd gch gch vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmchoff gch settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmch in gch vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=138.9 ps=153.7   $ 30 times the diode
 
 * REFERENCE LOW-PASS
 xrr out ref vss sky130_fd_pr__res_high_po w=0.69 l=190
