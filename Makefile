@@ -25,12 +25,12 @@ build/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/$*.magic.log 2>&1
 	grep -q "^drc_errors = 0$$" build/$*.magic.log
 
-layout: build/lm_pa1.gds
+layout: build/lm_pa1.gds build/lm_tia.gds
 
 doc/%.png: build/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
-picture: doc/lm_pa1.png
+picture: doc/lm_pa1.png doc/lm_tia.png
 
 # TESTS
 unit:

@@ -54,8 +54,8 @@ set mos {
 # Resistors: strip width, total length, strips in series, ends, dummy strips beside them.
 set res {
   xrf   0p69  24.3  1  in   out  1
-  xrsp  5p73  0.6   1  sp   in   0
-  xrsn  5p73  0.6   1  sn   in   0
+  xrsp  5p73  0.52  1  sp   in   0
+  xrsn  5p73  0.52  1  sn   in   0
   xrl   2p85  8     1  vdd  out  1
   xrlr  0p69  62    3  vdd  rep  1
   xrb4  0p69  24    1  ncs  vss  1
@@ -322,7 +322,7 @@ foreach names $rows {
     }
   }
   set row_nets($row) [lsort -unique $nets]
-  set base [expr {$channel_bottom + [llength $row_nets($row)] * $track_step + 1.5}]
+  set base [expr {$channel_bottom + ([llength $row_nets($row)] + ("in" in $row_nets($row))) * $track_step + 1.5}]
   set row_base($row) $base
   set row_channel($row) $channel_bottom
 
@@ -359,7 +359,8 @@ foreach r [array names wells] {
 }
 
 # CHANNELS
-# One met3 track a net under each row, ordered by the mean position of its terminals.
+# One met3 track a net under each row, ordered by the mean position of its terminals. The
+# track of in runs nearest the devices, one slot clear of the others, to keep its load low.
 # Nets that appear in more than one row also run up a met4 riser at the left edge.
 
 set riser_nets {}
@@ -389,6 +390,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
   set y [expr {$row_channel($r) + 0.5}]
   foreach item [lsort -real -index 1 $order] {
     set net [lindex $item 0]
+    if {$net eq "in"} {set y [expr {$y + $track_step}]}
     set xs {}
     foreach p $pins($r,$net) {
       lassign $p x top layer
