@@ -13,6 +13,16 @@ Failures met while building the first cut, each with its cause and the fix. Figu
 - **A clamp referred to the input level.** An experiment with an ideal clamp referred to the DC level of `in` (dead zone of 25 mV, 800 Ohm beyond it) gave 44 ps of TIA walk over 2 uA to 2 mA, against about 300 ps for the clamps taken from `out`. A clamp referred to a replica of the input level is the way to more margin, and is not built yet.
 - **Model bins.** Outside signoff, some nfet_01v8 sizes (w=4 nf=2 at l=1) stop ngspice with "Dsub is negative". signoff runs ngspice with `ngbehavior=hsa` and `ng_nomodcheck`. Private runs now use the same start-up file so that they match the sign-off runs.
 
+### Layout of lm_tia
+
+The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from one table of device sizes at the top of the script. The devices stand in six rows, each over a channel with one met3 track a net. Diffusion columns and resistor heads drop to their track on met2, gate spines and tap stubs on met1, and nets that appear in more than one row run up met4 risers at the left edge. Every transistor has its own tap strip above its gate bar, inside its own n-well for a PMOS device. The first row holds every device on `in` (M1, the feed-forward device, the settle switch, the clamps and their series resistors, RF, the charger's output device and its input pair), and the `in` track runs nearest the devices. Each resistor stands between two shorted dummy strips, except the two short clamp resistors, and the long ones are split into strips in series. The MIM capacitors sit in the top row, away from `in`.
+
+- **Via pads across columns (met1.2).** `sky130::via1_draw` widens met1 sideways to 0.36 um, so pads on neighbouring diffusion columns at 0.48 um pitch were 0.12 um apart. The script's vias now widen both metals along the wire instead.
+- **MIM pads (capm.11, met3.6).** The met3 landing pads of the capacitor plates sat 1.2 um from the capacitor, against 1.34 um, and a bare via stack left too little met3 area. The pads moved down and were enlarged to 0.6 um.
+- **Short clamp resistors (poly.1a).** The generator's contact heads reach 0.08 um into each end of a res_high_po_5p73 body, and Magic's rules want at least 0.35 um of body, so the shortest strip that passes is 0.51 um long. At 0.5 um Magic reported the error at some positions and not at others. The schematic's `xrsp` (l=0.3) and `xrsn` (l=0.5) cannot be drawn, so both are drawn at 0.52 um, and LVS fails on those two devices until the schematic takes lengths of at least 0.52 um.
+- **Wiring on `in`.** The first extraction gave 77 fF on `in`, most of it to vdd (31 fF) and vss (19 fF). With the `in` track one slot clear of its neighbours it is 73.5 fF (`in_wiring`, any corner).
+- **Loop on the extraction.** With `lm_tia` extracted and the short resistors at 0.52 um in the schematic as well, the phase margin at tt is 125 deg at 356 MHz, against 131.5 deg at 566 MHz on the schematic (`loop`, tt).
+
 ## lm_pa1 and lm_pa2
 
 - lm_pa1 tail in triode at the TIA level. An lvt pair at gm/Id 9 needs Vgs about 0.66 V at 0.6 mA, so with the input at 0.74 V the tail sat at 0.08 V. Fixed by running the pair near weak inversion (200/0.2, gm/Id about 19), tying its p-well (deep n-well) to the tail (about 20 mV), and widening the tail to 1200/1 (about 20 mV). The lowest usable input level is now 0.71 V at tt and 0.76 V at ss_cold. Because gm/Id is high, gain 4 needs only about 0.25 V across the loads, so the lm_pa1 output sits at vdd - 0.25 V and not at vdd - 0.45 V.
