@@ -52,12 +52,14 @@ set mos {
 }
 
 # Resistors: strip width, total length, strips in series, ends, dummy strips beside them.
+# Every strip adds its own contact resistance (390 Ohm at 0.69 um), so only the filter
+# resistors are split.
 set res {
   xrf   0p69  24.3  1  in   out  1
   xrsp  5p73  0.52  1  sp   in   0
   xrsn  5p73  0.52  1  sn   in   0
   xrl   2p85  8     1  vdd  out  1
-  xrlr  0p69  62    3  vdd  rep  1
+  xrlr  0p69  62    1  vdd  rep  1
   xrb4  0p69  24    1  ncs  vss  1
   xrpf  0p69  80    4  pb   pbf  1
   xrdo  0p69  21.2  1  out  sp1  1
@@ -86,11 +88,11 @@ foreach {name w l top bottom} $mim {
 # Rows from the bottom. The first row holds every device on in, next to its pin.
 set rows {
   {xmch xms xm3 xm1 xrf xrsp xrsn xmcn xmcp xmpa xmpb}
-  {xm2 xmp xrl xm1r xm2r xmpr xrlr xcrep}
+  {xm2 xmp xrl xm1r xm2r xmpr xcrep}
   {xmb0 xmb1 xmb4 xrb4 xcdc1 xmb2 xmb3 xcdc2 xrpf}
   {xrdo xrdm xrdr xmbp1 xmbp2 xmbp3 xmbp4 xmbp5 xmbp6 xmdn xmbn1 xmbn2 xmdp}
   {xmsi xmdo xmnb xmna xmg xmgs xmsip xmct xmcs xmchd xmchoff xrr}
-  {xcr xccp xccn}
+  {xcr xccp xccn xrlr}
 }
 
 # DRAWING HELPERS
