@@ -156,7 +156,7 @@ proc pin {net x y layer} {
   lappend ::pins($::row,$net) [list $x $y $layer]
 }
 
-proc strip {kind x0 x1 y} {
+proc strip {kind x0 x1 y {metal 1}} {
   if {$kind eq "p"} {
     set diffusion psubstratepdiff
     set contact psubstratepcontact
@@ -166,9 +166,27 @@ proc strip {kind x0 x1 y} {
   }
   rect $diffusion [expr {$x0 - 0.3}] [expr {$y - 0.3}] [expr {$x1 + 0.3}] [expr {$y + 0.3}]
   rect locali $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
-  rect metal1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
   rect $contact [expr {$x0 + 0.5}] [expr {$y - 0.085}] [expr {$x1 - 0.5}] [expr {$y + 0.085}]
-  rect viali [expr {$x0 + 0.5}] [expr {$y - 0.085}] [expr {$x1 - 0.5}] [expr {$y + 0.085}]
+  if {$metal} {
+    rect metal1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    rect viali [expr {$x0 + 0.5}] [expr {$y - 0.085}] [expr {$x1 - 0.5}] [expr {$y + 0.085}]
+  }
+}
+
+# Vertical strip on the same layers.
+proc column {kind x y0 y1} {
+  if {$kind eq "p"} {
+    set diffusion psubstratepdiff
+    set contact psubstratepcontact
+  } else {
+    set diffusion nsubstratendiff
+    set contact nsubstratencontact
+  }
+  rect $diffusion [expr {$x - 0.3}] [expr {$y0 - 0.3}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]
+  rect locali [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+  rect metal1 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+  rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.5}] [expr {$x + 0.085}] [expr {$y1 - 0.5}]
+  rect viali [expr {$x - 0.085}] [expr {$y0 + 0.5}] [expr {$x + 0.085}] [expr {$y1 - 0.5}]
 }
 
 proc pitch {l} {
@@ -347,6 +365,21 @@ foreach names $rows {
   set row_end($row) $x
   set row_top($row) [expr {$height + 0.3}]
   set channel_bottom [expr {$height + 0.8}]
+
+  # Guard ring about the input row. Its lower and upper sides stay on li, because every
+  # terminal of the row crosses the lower side on met1 or met2 on its way to the channel.
+  if {$row == 0} {
+    set x0 [expr {$x_start - 1.5}]
+    set x1 [expr {$x + 1.5}]
+    set y0 [expr {$base - 1.4}]
+    set y1 [expr {$row_top($row) + 0.6}]
+    strip p $x0 $x1 $y0 0
+    strip p $x0 $x1 $y1 0
+    column p $x0 $y0 $y1
+    column p $x1 $y0 $y1
+    pin vss $x0 $y0 metal1
+    set channel_bottom [expr {$y1 + 0.7}]
+  }
   incr row
 }
 set width [tcl::mathfunc::max {*}[lmap r [array names row_end] {set row_end($r)}]]
