@@ -40,38 +40,47 @@ xrlr vdd rep vss sky130_fd_pr__res_high_po w=0.69 l=62
 xcrep vss rep vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9
 
 * CLAMP DRIVE
-* Node s follows the output excursion from the replica level at one fifth, so each clamp gate
-* moves about four times the excursion of in. The capacitors give the same fifth at the echo's
-* frequencies, because the bias diodes are far too slow to follow.
+* Each clamp gate sits one diode drop from a tap on a divider between out and the replica
+* level (one half for the PMOS diode, 0.35 for the NMOS diode), so at DC it follows the
+* excursion of in with the gain of the TIA and no level shift of its own. The diodes run at
+* tens of nA and are far too slow for an echo, so the coupling capacitors carry the drive.
 xrdo out sp1 vss sky130_fd_pr__res_high_po w=0.69 l=21.2
 xrdm sp1 sn1 vss sky130_fd_pr__res_high_po w=0.69 l=6.4
 xrdr sn1 rep vss sky130_fd_pr__res_high_po w=0.69 l=14.9
-xmbp1 gp ib nbp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 25 nA, six in series
+xmbp1 gp ib nbp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 12 nA, twelve in series
 xmbp2 nbp1 ib nbp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbp3 nbp2 ib nbp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbp4 nbp3 ib nbp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmbp5 nbp4 ib nbp5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmbp6 nbp5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmbn1 gn pb pbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 65 nA, two in series
-xmbn2 pbn pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdp gp gp sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=13.05 pd=82.4 ps=92.7   $ copy of the clamp
-xmdn gn gn sn1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=41.2 ps=51.5   $ copy of the clamp
-xccp out gp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xmbp6 nbp5 ib nbp6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp7 nbp6 ib nbp7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp8 nbp7 ib nbp8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp9 nbp8 ib nbp9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp10 nbp9 ib nbp10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp11 nbp10 ib nbp11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp12 nbp11 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbn1 gn pb pbn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ 33 nA, four in series
+xmbn2 pbn1 pb pbn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbn3 pbn2 pb pbn3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbn4 pbn3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdp gp gp sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=24.65 pd=164.8 ps=175.1   $ twice the clamp
+xmdn gn gn sn1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=13.05 pd=82.4 ps=92.7   $ twice the clamp
+xccp out gp sky130_fd_pr__cap_mim_m3_1 w=21 l=21   $ 0.9 pF, most of the gate swing at speed
 xccn out gn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * CLAMPS
-xmcp vss gp sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=13.05 pd=82.4 ps=92.7
-xrsp sp in vss sky130_fd_pr__res_high_po w=5.7 l=0.3   $ 150 Ohm floor past the knee
-xmcn vdd gn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=41.2 ps=51.5
-xrsn sn in vss sky130_fd_pr__res_high_po w=5.7 l=0.5   $ 230 Ohm floor past the knee
+xmcp vss gp sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=13.05 pd=82.4 ps=92.7   $ wider adds Miller capacitance at in
+xrsp sp in vss sky130_fd_pr__res_high_po w=5.7 l=0.7   $ 40 Ohm; larger values let 2 mA echoes cross early
+xmcn vdd gn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=41.2 ps=51.5   $ L=0.5 for little DIBL against its diode
+xrsn sn in vss sky130_fd_pr__res_high_po w=5.7 l=1.05   $ 60 Ohm
 
 * SETTLE SWITCH
 xms in settle out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.19 pd=23 ps=25
 
 * DC-BLOCK CHARGER
-* While settle is high, up to 8 mA flows into in until in comes within about 8 mV of the
-* replica level. The wider rep device sets that offset, so the
-* last few millivolts are left to M1, which then settles without fighting the charger.
+* While settle is high, up to 8 mA flows into in until in comes within about 3 mV of the
+* replica level, which itself sits 3 to 8 mV above the rest level. The wider rep device of the
+* comparator sets that offset. M1 alone would close the last 15 mV with a 40 us time constant.
 xmsi settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmsip settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmct tc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ 10 uA

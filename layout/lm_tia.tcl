@@ -33,11 +33,19 @@ set mos {
   xmbp3    nfet_01v8     0.42  10   1   nbp2    ib      nbp3  vss
   xmbp4    nfet_01v8     0.42  10   1   nbp3    ib      nbp4  vss
   xmbp5    nfet_01v8     0.42  10   1   nbp4    ib      nbp5  vss
-  xmbp6    nfet_01v8     0.42  10   1   nbp5    ib      vss   vss
-  xmbn1    pfet_01v8     0.42  20   1   gn      pb      pbn   vdd
-  xmbn2    pfet_01v8     0.42  20   1   pbn     pb      vdd   vdd
-  xmdp     pfet_01v8_lvt 80    0.35 8   gp      gp      sp1   sp1
-  xmdn     nfet_01v8_lvt 40    0.5  4   gn      gn      sn1   vss
+  xmbp6    nfet_01v8     0.42  10   1   nbp5    ib      nbp6  vss
+  xmbp7    nfet_01v8     0.42  10   1   nbp6    ib      nbp7  vss
+  xmbp8    nfet_01v8     0.42  10   1   nbp7    ib      nbp8  vss
+  xmbp9    nfet_01v8     0.42  10   1   nbp8    ib      nbp9  vss
+  xmbp10   nfet_01v8     0.42  10   1   nbp9    ib      nbp10 vss
+  xmbp11   nfet_01v8     0.42  10   1   nbp10   ib      nbp11 vss
+  xmbp12   nfet_01v8     0.42  10   1   nbp11   ib      vss   vss
+  xmbn1    pfet_01v8     0.42  20   1   gn      pb      pbn1  vdd
+  xmbn2    pfet_01v8     0.42  20   1   pbn1    pb      pbn2  vdd
+  xmbn3    pfet_01v8     0.42  20   1   pbn2    pb      pbn3  vdd
+  xmbn4    pfet_01v8     0.42  20   1   pbn3    pb      vdd   vdd
+  xmdp     pfet_01v8_lvt 160   0.35 16  gp      gp      sp1   sp1
+  xmdn     nfet_01v8_lvt 80    0.5  8   gn      gn      sn1   vss
   xmsi     nfet_01v8     0.5   0.15 1   settleb settle  vss   vss
   xmsip    pfet_01v8     1     0.15 1   settleb settle  vdd   vdd
   xmct     pfet_01v8     0.8   0.5  1   tc      pb      vdd   vdd
@@ -56,8 +64,8 @@ set mos {
 # resistors are split.
 set res {
   xrf   0p69  24.3  1  in   out  1
-  xrsp  5p73  0.52  1  sp   in   0
-  xrsn  5p73  0.52  1  sn   in   0
+  xrsp  5p73  0.7   1  sp   in   0
+  xrsn  5p73  1.05  1  sn   in   0
   xrl   2p85  8     1  vdd  out  1
   xrlr  0p69  62    1  vdd  rep  1
   xrb4  0p69  24    1  ncs  vss  1
@@ -88,10 +96,10 @@ foreach {name w l top bottom} $mim {
 # Rows from the bottom. The first row holds every device on in, next to its pin.
 set rows {
   {xmch xms xm3 xm1 xrf xrsp xrsn xmcn xmcp xmpa xmpb}
-  {xm2 xmp xrl xm1r xm2r xmpr xcrep}
+  {xm2 xmp xrl xm1r xm2r xmpr xcrep xmbp7 xmbp8 xmbp9 xmbp10 xmbp11 xmbp12}
   {xmb0 xmb1 xmb4 xrb4 xcdc1 xmb2 xmb3 xcdc2 xrpf}
-  {xrdo xrdm xrdr xmbp1 xmbp2 xmbp3 xmbp4 xmbp5 xmbp6 xmdn xmbn1 xmbn2 xmdp}
-  {xmsi xmdo xmnb xmna xmg xmgs xmsip xmct xmcs xmchd xmchoff xrr}
+  {xrdo xrdm xrdr xmbp1 xmbp2 xmbp3 xmbp4 xmbp5 xmbp6 xmdn xmdp}
+  {xmsi xmdo xmnb xmna xmg xmgs xmsip xmct xmcs xmchd xmchoff xmbn1 xmbn2 xmbn3 xmbn4 xrr}
   {xcr xccp xccn xrlr}
 }
 
