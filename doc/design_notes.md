@@ -19,7 +19,7 @@ The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from
 
 - **Via pads across columns (met1.2).** `sky130::via1_draw` widens met1 sideways to 0.36 um, so pads on neighbouring diffusion columns at 0.48 um pitch were 0.12 um apart. The script's vias now widen both metals along the wire instead.
 - **MIM pads (capm.11, met3.6).** The met3 landing pads of the capacitor plates sat 1.2 um from the capacitor, against 1.34 um, and a bare via stack left too little met3 area. The pads moved down and were enlarged to 0.6 um.
-- **Short clamp resistors (poly.1a).** The generator's contact heads reach 0.08 um into each end of a res_high_po_5p73 body, and Magic's rules want at least 0.35 um of body, so the shortest strip that passes is 0.51 um long. At 0.5 um Magic reported the error at some positions and not at others. The schematic's `xrsp` (l=0.3) and `xrsn` (l=0.5) cannot be drawn, so both are drawn at 0.52 um, and LVS fails on those two devices until the schematic takes lengths of at least 0.52 um.
+- **Short clamp resistors (poly.1a).** The generator's contact heads reach 0.08 um into each end of a res_high_po_5p73 body, and Magic's rules want at least 0.35 um of body, so the shortest strip that passes is 0.51 um long. At 0.5 um Magic reported the error at some positions and not at others. The clamp resistors of l=0.3 and 0.5 um could therefore not be drawn. The schematic now takes 0.7 and 1.05 um (40 and 60 Ohm), which are drawn as they are.
 - **Contact resistance of split strips.** The replica load was first drawn as three strips in series. Each strip of res_high_po_0p69 carries its own 390 Ohm of contact resistance in the model, so the split added 780 Ohm (2.5 %) to the replica load and would have moved the replica level. It is now one 62 um strip, and only the two filter resistors (`xrpf`, `xrr`) stay split.
 - **Wiring on `in`.** The first extraction gave 77 fF on `in`, most of it to vdd (31 fF) and vss (19 fF). With the `in` track one slot clear of its neighbours it fell to 73.5 fF, and the guard ring about the input row brought it to 74.1 fF (`in_wiring`, the same at every corner).
 - **Loop on the extraction.** With `lm_tia` extracted and the short resistors at 0.52 um in the schematic as well, the phase margin at tt is 125 deg at 356 MHz, against 131.5 deg at 566 MHz on the schematic (`loop`, tt).
