@@ -336,9 +336,9 @@ proc kind {name} {
 set riser_x0 1.0
 set riser_step 1.0
 set track_step 0.8
-set x_start 30.0
 set channel_bottom 1.0
 
+# Nets of each row; those in more than one row, and the ports, get a met4 riser at the left.
 set row 0
 foreach names $rows {
   set nets {}
@@ -350,6 +350,26 @@ foreach names $rows {
     }
   }
   set row_nets($row) [lsort -unique $nets]
+  foreach net $row_nets($row) {lappend rows_of($net) $row}
+  incr row
+}
+
+set riser_nets {}
+foreach net [lsort [array names rows_of]] {
+  if {[llength $rows_of($net)] > 1 || $net in {vdd vss out ref settle ib}} {
+    lappend riser_nets $net
+  }
+}
+set riser_nets [concat [lsearch -all -inline $riser_nets vss] [lsearch -all -inline $riser_nets vdd] [lsearch -all -inline -not -regexp $riser_nets {^vss$|^vdd$}]]
+set index 0
+foreach net $riser_nets {
+  set riser($net) [expr {$riser_x0 + $index * $riser_step}]
+  incr index
+}
+set x_start [expr {$riser_x0 + $index * $riser_step + 4.0}]
+
+set row 0
+foreach names $rows {
   set base [expr {$channel_bottom + ([llength $row_nets($row)] + ("in" in $row_nets($row))) * $track_step + 1.5}]
   set row_base($row) $base
   set row_channel($row) $channel_bottom
@@ -404,24 +424,6 @@ foreach r [array names wells] {
 # CHANNELS
 # One met3 track a net under each row, ordered by the mean position of its terminals. The
 # track of in runs nearest the devices, one slot clear of the others, to keep its load low.
-# Nets that appear in more than one row also run up a met4 riser at the left edge.
-
-set riser_nets {}
-foreach {key list} [array get pins] {
-  lassign [split $key ,] r net
-  lappend rows_of($net) $r
-}
-foreach net [lsort [array names rows_of]] {
-  if {[llength [lsort -unique $rows_of($net)]] > 1 || $net in {vdd vss out ref settle ib}} {
-    lappend riser_nets $net
-  }
-}
-set riser_nets [concat [lsearch -all -inline $riser_nets vss] [lsearch -all -inline $riser_nets vdd] [lsearch -all -inline -not -regexp $riser_nets {^vss$|^vdd$}]]
-set index 0
-foreach net $riser_nets {
-  set riser($net) [expr {$riser_x0 + $index * $riser_step}]
-  incr index
-}
 
 for {set r 0} {$r < [llength $rows]} {incr r} {
   set order {}
@@ -487,6 +489,7 @@ foreach net {vdd vss in out ref settle ib} {
 # CHECK AND WRITE
 select top cell
 puts "size_um = [expr {$width + 1.0}] x [expr {$height + 1.0}]"
+puts "risers = [llength $riser_nets]"
 drc catchup
 puts "drc_errors = [drc list count total]"
 foreach {why boxes} [drc listall why] {
