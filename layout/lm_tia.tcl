@@ -304,7 +304,7 @@ proc place_mim {name x0 base} {
   lassign $::capacitor($name) w l top bottom
   set cx [expr {$x0 + $w / 2.0 + 0.5}]
   set cy [expr {$base + 2.0 + $l / 2.0}]
-  generate cap_mim_m3_1 $name [list w $w l $l wmax 32 lmax 32] $cx $cy
+  generate cap_mim_m3_1 $name [list w $w l $l wmax $w lmax $l] $cx $cy
   set y [expr {$base - 0.2}]
   set plate [expr {$cy - $l / 2.0}]
   set x [expr {$cx - $w / 2.0 + 1.0}]
