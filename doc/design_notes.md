@@ -30,6 +30,17 @@ Second cut, clamps referred to a replica of the rest level and a DC-block charge
 - **20 mA echoes marked late.** The 20 mA echo is marked about 2.1 ns after the 2 uA echo at every corner (`walk_wide_pp_ps` 2175 ps at tt, against 406 ps for the first cut). This stretch row is not met, and its cause has not been analysed yet.
 - **Longer whole-receiver runs.** `function` now takes about 18 CPU minutes a corner against 8 for the first cut (tt and ss_cold, four runs sharing the machine), and `walk` about 10. The coupling capacitors and the extra nodes of the clamp drive are the likely cause. This was not measured apart.
 
+### Layout of lm_tia
+
+The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from one table of device sizes at the top of the script. The devices stand in six rows, each over a channel with one met3 track a net. Diffusion columns and resistor heads drop to their track on met2, gate spines and tap stubs on met1, and nets that appear in more than one row run up met4 risers at the left edge. Every transistor has its own tap strip above its gate bar, inside its own n-well for a PMOS device. The first row holds every device on `in` (M1, the feed-forward device, the settle switch, the clamps and their series resistors, RF, the charger's output device and its input pair), and the `in` track runs nearest the devices. A p+ guard ring surrounds that row, with its lower and upper sides on li so that the terminals cross them on met1 and met2. Each resistor stands between two shorted dummy strips, except the two short clamp resistors, and the two long filter resistors are split into strips in series. The MIM capacitors and the replica load (one 62 um strip) sit in the top row, away from `in`.
+
+- **Via pads across columns (met1.2).** `sky130::via1_draw` widens met1 sideways to 0.36 um, so pads on neighbouring diffusion columns at 0.48 um pitch were 0.12 um apart. The script's vias now widen both metals along the wire instead.
+- **MIM pads (capm.11, met3.6).** The met3 landing pads of the capacitor plates sat 1.2 um from the capacitor, against 1.34 um, and a bare via stack left too little met3 area. The pads moved down and were enlarged to 0.6 um.
+- **Short clamp resistors (poly.1a).** The generator's contact heads reach 0.08 um into each end of a res_high_po_5p73 body, and Magic's rules want at least 0.35 um of body, so the shortest strip that passes is 0.51 um long. At 0.5 um Magic reported the error at some positions and not at others. The clamp resistors of l=0.3 and 0.5 um could therefore not be drawn. The schematic now takes 0.7 and 1.05 um (40 and 60 Ohm), which are drawn as they are.
+- **Contact resistance of split strips.** The replica load was first drawn as three strips in series. Each strip of res_high_po_0p69 carries its own 390 Ohm of contact resistance in the model, so the split added 780 Ohm (2.5 %) to the replica load, which sets the replica level against RL. It is now one 62 um strip, and only the two filter resistors (`xrpf`, `xrr`) stay split.
+- **Wiring on `in`.** The first extraction gave 77 fF on `in`, most of it to vdd (31 fF) and vss (19 fF). With the `in` track one slot clear of its neighbours it fell to 73.5 fF, and the guard ring about the input row brought it to 74.1 fF. With the longer clamp resistors of the second cut it is 73.9 fF (`in_wiring`, the same at every corner), against a budget of 100 fF.
+- **Receiver on the extraction.** With `lm_tia` extracted (and `lm_pa1` drawn, the other blocks on schematics), the loop at tt has 124.5 deg of phase margin at 314 MHz and a loop gain of 21.3, against 132.1 deg at 518 MHz and 21.4 on schematics (`loop`). The walk from 2 uA to 2 mA at tt is 195 ps, against 217 ps on schematics (`walk`). At 1.65 pF of APD capacitance the 20 mA echo of the wide range was left unmarked on the extraction (`walk`, tt, capd=1.65p), while the 2 uA to 2 mA walk there is 205 ps. At ss_cold the extracted walk is 198 ps (221 ps at 1.35 pF), and the 20 mA echo is left unmarked there too (`walk`, ss_cold).
+
 ## lm_pa1 and lm_pa2
 
 - lm_pa1 tail in triode at the TIA level. An lvt pair at gm/Id 9 needs Vgs about 0.66 V at 0.6 mA, so with the input at 0.74 V the tail sat at 0.08 V. Fixed by running the pair near weak inversion (200/0.2, gm/Id about 19), tying its p-well (deep n-well) to the tail (about 20 mV), and widening the tail to 1200/1 (about 20 mV). The lowest usable input level is now 0.71 V at tt and 0.76 V at ss_cold. Because gm/Id is high, gain 4 needs only about 0.25 V across the loads, so the lm_pa1 output sits at vdd - 0.25 V and not at vdd - 0.45 V.
