@@ -22,7 +22,7 @@ The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from
 - **Short clamp resistors (poly.1a).** The generator's contact heads reach 0.08 um into each end of a res_high_po_5p73 body, and Magic's rules want at least 0.35 um of body, so the shortest strip that passes is 0.51 um long. At 0.5 um Magic reported the error at some positions and not at others. The clamp resistors of l=0.3 and 0.5 um could therefore not be drawn. The schematic now takes 0.7 and 1.05 um (40 and 60 Ohm), which are drawn as they are.
 - **Contact resistance of split strips.** The replica load was first drawn as three strips in series. Each strip of res_high_po_0p69 carries its own 390 Ohm of contact resistance in the model, so the split added 780 Ohm (2.5 %) to the replica load, which sets the replica level against RL. It is now one 62 um strip, and only the two filter resistors (`xrpf`, `xrr`) stay split.
 - **Wiring on `in`.** The first extraction gave 77 fF on `in`, most of it to vdd (31 fF) and vss (19 fF). With the `in` track one slot clear of its neighbours it fell to 73.5 fF, and the guard ring about the input row brought it to 74.1 fF. With the longer clamp resistors of the second cut it is 73.9 fF (`in_wiring`, the same at every corner), against a budget of 100 fF.
-- **Receiver on the extraction.** With `lm_tia` extracted (and `lm_pa1` drawn, the other blocks on schematics), the loop at tt has 124.5 deg of phase margin at 314 MHz and a loop gain of 21.3, against 132.1 deg at 518 MHz and 21.4 on schematics (`loop`). The walk from 2 uA to 2 mA at tt is 195 ps, against 217 ps on schematics (`walk`). At 1.65 pF of APD capacitance the 20 mA echo of the wide range was left unmarked on the extraction (`walk`, tt, capd=1.65p), while the 2 uA to 2 mA walk there is 205 ps. At ss_cold the extracted walk is 198 ps (221 ps at 1.35 pF), and the 20 mA echo is left unmarked there too (`walk`, ss_cold).
+- **Receiver on the extraction.** With `lm_tia` extracted (and `lm_pa1` drawn, the other blocks on schematics), the loop at tt has 124.7 deg of phase margin at 318 MHz and a loop gain of 21.3, against 132.1 deg at 518 MHz and 21.4 on schematics (`loop`). The walk from 2 uA to 2 mA at tt is 197 ps, against 217 ps on schematics (`walk`). At 1.65 pF of APD capacitance the 20 mA echo of the wide range was left unmarked on the extraction (`walk`, tt, capd=1.65p), while the 2 uA to 2 mA walk there is 206 ps. At ss_cold the extracted walk is 198 ps (221 ps at 1.35 pF), and the 20 mA echo is left unmarked there too (`walk`, ss_cold).
 
 ## lm_pa1 and lm_pa2
 
