@@ -1,6 +1,9 @@
+import atexit
 import os
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +13,34 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import late_arm  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "late_arm_echo.txt"
 VDD = 1.8
+
+
+def write_echo_case(path):
+    """A whole-receiver echo as wrdata writes it, 10 ps apart over 50 ns.
+
+    arm rises at 4.5 ns and falls at 40 ns, stop rises at 6.7 ns and falls at 40.105 ns.
+    The comparator input steps through zero at 1 ns (an offset, before the echo), then
+    follows a 60 mV ring from 2 ns whose first lobe bottoms at 4 ns and crosses zero
+    upwards at exactly 6 ns."""
+    time = np.round(np.arange(5001) * 10e-12, 15)
+    arm = np.interp(time, [0, 4.45e-9, 4.55e-9, 39.95e-9, 40.05e-9, 1], [0, 0, VDD, VDD, 0, 0])
+    stop = np.interp(time, [0, 6.65e-9, 6.75e-9, 40.1e-9, 40.11e-9, 1], [0, 0, VDD, VDD, 0, 0])
+    after = np.clip(time - 2e-9, 0.0, None)
+    lobe = -60e-3 * np.sin(np.pi * after / 4e-9)
+    difference = np.where(time < 1.005e-9, -2e-3, np.where(time <= 2e-9, 4e-3, lobe))
+    positive = 1.35 + 0.5 * difference
+    negative = 1.35 - 0.5 * difference
+    with open(path, "w") as handle:
+        for row in zip(time, arm, positive, negative, stop):
+            t = row[0]
+            handle.write("".join(f" {t:.8e}  {value:.8e} " for value in row[1:]) + "\n")
+    return path
+
+
+CASE_FOLDER = Path(tempfile.mkdtemp())
+atexit.register(shutil.rmtree, CASE_FOLDER, True)
+CASE = write_echo_case(CASE_FOLDER / "late_arm_echo.txt")
 
 
 def timing(arm_rise, stops):
