@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from offset import LOG_FAILURES, BenchError, environment, standard_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 BUFFER_CELL = "sky130_fd_sc_hd__buf_4"
@@ -27,13 +28,6 @@ HOLE_LIMIT = 75e-12
 HOLE_FILLS = 4
 MARK_TOLERANCE = 250e-12
 TIMEOUT = 600
-
-# ngspice carries on after some errors in batch mode, so its log is searched for them.
-LOG_FAILURES = re.compile(
-    r"^[ \t]*error|\berror:|aborted|singular matrix|timestep too small|no convergence|"
-    r"gmin stepping failed|source stepping failed",
-    re.IGNORECASE | re.MULTILINE,
-)
 
 DECK = """late_arm echo of {amplitude:.6e} A
 .include {header}
@@ -75,10 +69,6 @@ echo "late_arm run done"
 .endc
 .end
 """
-
-
-class BenchError(Exception):
-    pass
 
 
 # WAVEFORMS
@@ -225,22 +215,6 @@ def summarise(leads, verdicts):
 
 # SIMULATION
 
-def buffer_cell(netlist_text, header_text):
-    """The stop buffer's subcircuit, unless the netlist already brings it."""
-    if re.search(rf"^[ \t]*\.subckt\s+{BUFFER_CELL}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
-        return "* the netlist brings the stop buffer\n"
-    match = re.search(r"^[ \t]*\.include\s+\"?(\S+?)/libs\.tech/", header_text, re.IGNORECASE | re.MULTILINE)
-    pdk = Path(match.group(1)) if match else Path(os.environ.get("PDK_ROOT", "")) / "sky130A"
-    library = pdk / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not library.is_file():
-        raise BenchError(f"{library} is missing")
-    match = re.search(rf"^[ \t]*\.subckt\s+{BUFFER_CELL}\s.*?^[ \t]*\.ends\b.*?$",
-                      library.read_text(), re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise BenchError(f"{library} has no {BUFFER_CELL}")
-    return match.group(0) + "\n"
-
-
 class Runner:
 
     def __init__(self, header, netlist, workdir, vdd):
@@ -250,7 +224,7 @@ class Runner:
         self.vdd = vdd
         self.count = 0
         self.extra = workdir / "late_arm_buffer.spice"
-        self.extra.write_text(buffer_cell(netlist.read_text(), header.read_text()))
+        self.extra.write_text(standard_cells(netlist.read_text(), header.read_text()))
         (workdir / ".spiceinit").write_text(
             "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
 
@@ -281,13 +255,6 @@ class Runner:
         if time[-1] < stop_time * (1 - 1e-6):
             raise BenchError(f"{data} ends at {time[-1]:.3e} s")
         return echo_timing(time, arm, difference, stop, self.vdd)
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def main():
