@@ -57,14 +57,19 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Slip | Caught by |
 |---|---|---|
 | `bias_startup_open` | the drain of the `lm_bias` start-up device on a net of its own | `bias_settling` (100 % at every corner) |
-| `dac_msb_swap` | the MSB steering pair of the trim DAC driven the wrong way round | `offset_trimmed`, in `signoff run --release` only (about 25 minutes) |
+| `dac_msb_swap` | the MSB steering pair of the trim DAC driven the wrong way round, in the schematic and in the layout script | `pa_dac` at every corner; `offset_trimmed` in `signoff run --release` only (about 25 minutes) |
 | `trim_sign` | `lm_trim` keeps a trial bit on the wrong sign of `stop` | the `lm_trim` test bench |
+| `in_strap` | `in` of `lm_tia` routed through a 160 by 18 um met4 strap, which LVS cannot see | `in_wiring` of `signoff/lm_tia.toml` (174 fF against at most 100 fF) |
 
 ## Commands
 
 ```
+make layout      # draws lm_tia and lm_pa1 with Magic into build/, failing on any Magic DRC error
+make picture     # the layout PNGs in doc/ (needs $PYTHON_EXE with the klayout module)
 make receiver    # the whole receiver at typical: the function and walk benches
 make test        # builds everything, runs the tests and signoff on every configuration, prints signoff/pending
+make walk-cap    # walk at ss_cold with the APD capacitance at 1.35 and 1.65 pF (recorded, outside CI)
+make crossed     # each block's shortest bench at the crossed corners of signoff/crossed/ (recorded, outside CI)
 ```
 
 `.ci/run` installs what the tests use and calls `make test`.
@@ -72,6 +77,7 @@ make test        # builds everything, runs the tests and signoff on every config
 ## Tools
 
 - ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Yosys, Python 3 with NumPy and pytest.
+- Magic with the kit's device generators, Netgen and KLayout, for the drawn blocks.
 - The SKY130 PDK under `$PDK_ROOT` (`sky130_fd_pr` devices and `sky130_fd_sc_hd` cells).
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
@@ -81,8 +87,9 @@ make test        # builds everything, runs the tests and signoff on every config
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `lm_bias`, `lm_tia`, `lm_pa1` (with its trim DAC), `lm_pa2`, `lm_arm`, `lm_tcomp`, and the top level `lm_rx` |
 | `rtl/lm_trim.sv` | the offset-trim SAR |
-| `benches/` | ngspice decks, one a bench |
-| `scripts/` | the command benches: `loop.py` (Tian's loop probe) and `offset.py` with its Icarus search harness |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | one Magic script a drawn block (`lm_tia.tcl`, `lm_pa1.tcl`) and `png.py` for the pictures |
+| `benches/` | ngspice decks, one a bench, and the shared trip sweep |
+| `scripts/` | the command benches: `loop.py` (Tian's loop probe), `offset.py` with its Icarus search harness, `walk_trimmed.py`, `late_arm.py` and `in_wiring.py` |
+| `signoff/` | the receiver's configuration, those of the drawn blocks, the locked limits, the pending list, and the crossed corners in `signoff/crossed/` |
 | `tests/` | unit tests of the scripts, the `lm_trim` test bench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the design review table and the design notes |

@@ -109,3 +109,11 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **First cut misses the trimmed walk.** On the first cut at ss_cold, two mismatch samples gave 242 and 263 ps of walk over 2 uA to 2 mA at their trimmed codes (`walk_trimmed`, 2 samples), against 239 ps at code 10000 without mismatch.
 - **Arming near its threshold.** The arm delay grows with the logarithm of the overdrive, so in `late_arm` the lead over the crossing goes from +0.5 to -0.5 ns within about 0.25 nA of a 1.2 uA echo at tt (1.1 nA of 0.99 uA at ss_cold). The search therefore bisects the amplitude 16 times between 0.25 and 2 uA and then interpolates against the logarithm of the amplitude above the largest one that did not arm.
 - **Step size for the arm window.** A whole-receiver run of 82 ns at 2 ps throughout took 226 s. `trtol=1` with a 100 ps limit takes 952 steps and 10 s, and its arm, crossing and stop edges lie within 5, 0.2 and 7 ps of the 2 ps run (tt, 2 uA).
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench at four crossings beside the locked corners: ss at 1.98 V and -20 C (ss_cold_high), ff at 1.62 V and 85 C (ff_hot_low), ss transistors with low passives at 1.62 V and -20 C (ss_cold_rlow) and ff transistors with high passives at 1.98 V and -20 C (ff_cold_rhigh), all with `lm_tia` and `lm_pa1` extracted. One run of the second cut (bias_op, startup, loop, clamp, tia_settle, pa_ac, pa_dac, comp_tran, tcomp_gate, function, walk) gave:
+
+- **ff_hot_low fails.** The 2 uA echo gave no `stop` at code 10000 (`walk`), the PMOS clamp carried 4.4 uA at rest against the 0.4 uA budget (`clamp`), and the chain gain fell to 20.2 dB with 16 mV of common-mode margin at the `lm_pa1` input (`pa_ac`). After a trim, `function` still marked all three echoes there (code 15). The cause is not isolated yet. The hot, fast corner at low supply brings the replica-biased PMOS clamp gate closest to conduction and gives the post-amplifiers their least gain, so the 2 uA echo is the first to lose its arming margin. It stays listed in `signoff/pending` until it is mended.
+- **Everything else holds.** Walk was 222 ps (ss_cold_high), 204 ps (ss_cold_rlow) and 237 ps (ff_cold_rhigh), at most 241 ps with the APD capacitance 10 % off. The loop kept 118 to 127 deg of phase margin, the reset time was 72 to 95 us, the DAC stayed monotonic (smallest step 0.41 mV), `tcomp_gate` and the bias start-up passed, and `function` marked three echoes at every crossing. `comp_tran` finished at three crossings (it was stopped at ff_cold_rhigh before its transient ended).
+
