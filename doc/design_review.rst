@@ -48,13 +48,10 @@ lands.
      - At 1.62 V and -20 C plain lvt clamps need about 0.68 V, so the core
        saturates from about 110 uA with no clamp conducting.
      - serious
-     - Clamp gates level-shifted from the output, and the PMOS clamp's well on
-       its source.
-     - ``walk`` at ss_cold. A private DC sweep put the onset (25 uA) at
-       0.21 to 0.41 V for the PMOS clamp and 0.36 to 0.65 V for the NMOS
-       clamp over tt, ss_cold and ff_cold, wider than the plan's 0.25 to
-       0.35 V; the shifts were set by the walk sweeps instead. The clamp DC
-       bench: pending.
+     - Clamp gates level-shifted from the output in the first cut, biased
+       from a replica of the rest level of ``in`` in the second (T1, T2).
+     - ``walk`` at ss_cold, and ``clamp`` at every corner (current at rest
+       and resistance 150 mV from rest at ``in``).
    * - R5
      - In trim mode the noise at the ``lm_pa1`` input is about 0.4 mV rms
        against a 0.5 mV step, so noise picks wrong codes in 0.5 to 3 % of
@@ -91,7 +88,7 @@ lands.
      - minor
      - The layout fault adds capacitance on ``in`` through a long strap
        instead.
-     - The fault's own run: pending.
+     - The fault ``in_strap``, caught by ``in_wiring``.
 
 Second review
 -------------
@@ -162,8 +159,10 @@ second cut. The findings and what covers them:
      - serious
      - Clamps referred to the rest level of ``in`` through a replica of the
        input device's operating point.
-     - ``walk`` at every corner, ``walk_cap`` at tt, ``walk_trimmed`` over 8
-       samples at ss_cold. Extracted core: pending until ``lm_tia`` is drawn.
+     - ``walk`` at every corner and ``walk_cap`` at tt, on the extracted
+       core, and ``walk_trimmed`` over 8 samples at ss_cold. On the schematic
+       the second cut walks 268 ps at ss_cold; the extracted core meets the
+       row (see the design notes).
    * - T2
      - A MOS clamp driven at its source cannot give a 20 to 40 mV dead zone
        and 300 to 800 Ohm beyond it.
@@ -186,7 +185,8 @@ second cut. The findings and what covers them:
      - serious
      - The ``lm_tia`` row reads the extracted wiring capacitance on ``in``
        from the netlist.
-     - The fault ``in_strap``: pending until ``lm_tia`` is drawn.
+     - ``in_wiring`` in ``signoff/lm_tia.toml`` (74 fF against at most
+       100 fF) and the fault ``in_strap`` (174 fF).
    * - T5
      - The block latch of ``lm_tcomp`` closes before the first-edge flop
        leaves reset, so a rising ``cmp`` in that gap is lost and a later edge
