@@ -30,6 +30,8 @@ Second cut, clamps referred to a replica of the rest level and a DC-block charge
 - **20 mA echoes marked late.** The 20 mA echo is marked about 2.1 ns after the 2 uA echo at every corner (`walk_wide_pp_ps` 2175 ps at tt, against 406 ps for the first cut). This stretch row is not met, and its cause has not been analysed yet.
 - **Longer whole-receiver runs.** `function` now takes about 18 CPU minutes a corner against 8 for the first cut (tt and ss_cold, four runs sharing the machine), and `walk` about 10. The coupling capacitors and the extra nodes of the clamp drive are the likely cause. This was not measured apart.
 
+- **Walk met on the extraction, missed on the schematic.** At ss_cold the second cut walks 268 ps on schematics, 257 ps with only `lm_pa1` extracted, 208 ps with only `lm_tia` extracted and 198 ps with both (`walk`, private configurations that differ only in the layout keys). The wiring of the drawn `lm_tia` is therefore worth about 60 ps of walk at ss_cold, in the helpful direction. The node that does it is not isolated yet. Until it is made a drawn capacitor of the schematic, the schematic alone does not meet the walk row at ss_cold, and a change of the layout can move the walk by that much.
+
 ### Layout of lm_tia
 
 The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from one table of device sizes at the top of the script. The devices stand in six rows, each over a channel with one met3 track a net. Diffusion columns and resistor heads drop to their track on met2, gate spines and tap stubs on met1, and nets that appear in more than one row run up met4 risers at the left edge. Every transistor has its own tap strip above its gate bar, inside its own n-well for a PMOS device. The first row holds every device on `in` (M1, the feed-forward device, the settle switch, the clamps and their series resistors, RF, the charger's output device and its input pair), and the `in` track runs nearest the devices. A p+ guard ring surrounds that row, with its lower and upper sides on li so that the terminals cross them on met1 and met2. Each resistor stands between two shorted dummy strips, except the two short clamp resistors, and the two long filter resistors are split into strips in series. The MIM capacitors and the replica load (one 62 um strip) sit in the top row, away from `in`.
