@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all rtl layout picture test unit logic signoff receiver pending walk-cap crossed clean
+.PHONY: all rtl layout picture test unit logic signoff receiver pending walk-cap walk-trimmed crossed clean
 
 all: rtl
 
@@ -63,6 +63,9 @@ CROSSED := ss_cold_high,ff_hot_low,ss_cold_rlow,ff_cold_rhigh
 
 walk-cap: rtl layout
 	$(SIGNOFF) sim signoff/linmark.toml walk --corner ss_cold --at capd=1.35p,1.65p
+
+walk-trimmed: rtl layout
+	$(SIGNOFF) sim signoff/recorded/linmark.toml walk_trimmed --samples 8
 
 crossed: rtl layout
 	$(SIGNOFF) sim signoff/crossed/linmark.toml bias_op startup loop clamp tia_settle pa_ac pa_dac comp_tran tcomp_gate function walk --corner $(CROSSED)

@@ -16,24 +16,30 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 
 ## Results
 
-First cut, schematics with estimated wire loads, trim code 10000 unless a trim is part of the run. Each figure names the bench that made it and its corner; all come from one whole `signoff run signoff/linmark.toml` of the first cut (78 CPU minutes, 10.4 minutes on 8 cores).
+Second cut. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of @COMMIT@, which ran `signoff run` on every configuration (@WALL@ minutes on 8 cores).
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Echoes marked after a trim (2 mA, 63 uA, 2 uA) | 3 | 3 | 3 | 3 | 3 | `function` |
-| Walk, 2 uA to 2 mA | at most 250 ps | 196 ps | 239 ps | 215 ps | 218 ps | `walk` |
-| Walk, 2 uA to 20 mA (stretch) | at most 250 ps | 406 ps | | | | `walk` (missed) |
-| Noise at the comparator input over peak transimpedance | at most 150 nA | 118 nA | 109 nA | 136 nA | 112 nA | `noise` (.noise estimate) |
-| Jitter at 2 uA | at most 200 ps | 59 ps | 52 ps | 68 ps | 58 ps | `noise` |
-| Residual offset after trim, worst of 30 samples | at most 1.5 mV | | 0.42 mV | | | `offset` |
-| Offset before trim, worst of 30 samples (reported) | | | 2.91 mV | | | `offset` |
-| Supply current, idle | at most 17.6 mA | 6.64 mA | | | | `supply` |
-| Bias error 2 us after a 10 us ramp | at most 2 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | `startup` |
-| TIA phase margin, 1.5 pF at the input | at least 55 deg | 112 deg | 109 deg | 110 deg | 116 deg | `loop` |
-| Model against transistors, walk | at most 40 ps | not built | | | | `model` |
-| Trim logic bench, flow violations and slack | 0, 0, 0 ns | not built | | | | `logic`, `flow` |
+@ROWS@
 
-Rows that miss, and parts not built yet, stand in `signoff/pending` with their reasons. Only `SIGNOFF PASS` is signed off, and this first cut ends in `SIGNOFF OPEN`.
+Rows of our own, for what the locked rows cannot see (same run):
+
+| Row | Target | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+@OWN@
+
+The schematic of the second cut alone misses the walk row at ss_cold. `signoff sim` runs of the schematics (before the `lm_tcomp` gate change, which adds 4 ps to every mark) gave a walk of 219, 268, 212 and 232 ps, noise of 95, 88, 108 and 92 nA, jitter of 50, 45, 56 and 50 ps and a phase margin of 132, 131, 131 and 135 deg at tt, ss_cold, ss_hot and ff_cold. The wiring of the drawn `lm_tia` brings the walk at ss_cold to 198 ps (design notes, lm_tia).
+
+The drawn blocks (`signoff run signoff/lm_tia.toml` and `signoff/lm_pa1.toml`, both `SIGNOFF PASS` in the same run):
+
+| Block | Area | Row | Figure |
+|---|---|---|---|
+| `lm_tia` | 51,361 um2 | wiring capacitance on `in`, at most 100 fF | 73.9 fF (174 fF with the `in_strap` fault) |
+| `lm_pa1` | 6,793 um2 | gain, 11 to 15 dB | @PA1GAIN@ |
+
+![lm_tia layout](doc/lm_tia.png) ![lm_pa1 layout](doc/lm_pa1.png)
+
+Rows that miss, and parts not built yet, stand in `signoff/pending` with their reasons. Only `SIGNOFF PASS` is signed off, and the receiver's configuration ends in `SIGNOFF OPEN`.
 
 ## Ports
 
