@@ -63,7 +63,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Slip | Caught by |
 |---|---|---|
 | `bias_startup_open` | the drain of the `lm_bias` start-up device on a net of its own | `bias_settling` (100 % at every corner) |
-| `dac_msb_swap` | the MSB steering pair of the trim DAC driven the wrong way round, in the schematic and in the layout script | `pa_dac` at every corner; `offset_trimmed` in `signoff run --release` only (about 25 minutes) |
+| `dac_msb_swap` | the MSB steering pair of the trim DAC driven the wrong way round, in the schematic and in the layout script | `pa_dac` at every corner; `offset_trimmed` in `signoff run --release` only (over an hour) |
 | `trim_sign` | `lm_trim` keeps a trial bit on the wrong sign of `stop` | the `lm_trim` test bench |
 | `in_strap` | `in` of `lm_tia` routed through a 160 by 18 um met4 strap, which LVS cannot see | `in_wiring` of `signoff/lm_tia.toml` (174 fF against at most 100 fF) |
 
@@ -75,6 +75,7 @@ make picture     # the layout PNGs in doc/ (needs $PYTHON_EXE with the klayout m
 make receiver    # the whole receiver at typical: the function and walk benches
 make test        # builds everything, runs the tests and signoff on every configuration, prints signoff/pending
 make walk-cap    # walk at ss_cold with the APD capacitance at 1.35 and 1.65 pF (recorded, outside CI)
+make walk-trimmed # walk after trim in 8 mismatch samples at ss_cold (recorded, outside CI)
 make crossed     # each block's shortest bench at the crossed corners of signoff/crossed/ (recorded, outside CI)
 ```
 
