@@ -16,26 +16,43 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 
 ## Results
 
-Second cut. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of @COMMIT@, which ran `signoff run` on every configuration (@WALL@ minutes on 8 cores).
+Second cut. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit a9eda94, whose design is the one here. That run was stopped after 50 minutes, because every offset sample of the extracted `lm_pa1` ran into the bench's 10-minute time-out, which has since been raised. The offset row therefore has three samples, not thirty, and the whole run's wall time is not known yet.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-@ROWS@
+| Echoes marked after a trim (2 mA, 63 uA, 2 uA) | 3 | 3 | 3 | 3 | 3 | `function` |
+| Walk, 2 uA to 2 mA | at most 250 ps | 197 ps | 198 ps | 211 ps | 185 ps | `walk` |
+| Walk, 2 uA to 20 mA (stretch) | at most 250 ps | 2234 ps | 20 mA unmarked | 20 mA unmarked | 2032 ps | `walk` (missed) |
+| Noise at the comparator input over peak transimpedance | at most 150 nA | 98 nA | 92 nA | 113 nA | 92 nA | `noise` (.noise estimate) |
+| Jitter at 2 uA | at most 200 ps | 49 ps | 45 ps | 56 ps | 48 ps | `noise` |
+| Residual offset after trim, worst of 3 of the 30 samples | at most 1.5 mV | | 0.23 mV | | | `offset` |
+| Offset before trim, worst of 3 of the 30 samples (reported) | | | 4.55 mV | | | `offset` |
+| Supply current, idle | at most 17.6 mA | 6.73 mA | | | | `supply` |
+| Bias error 2 us after a 10 us ramp | at most 2 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | `startup` |
+| TIA phase margin, 1.5 pF at the input | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | `loop` |
+| Model against transistors, walk | at most 40 ps | not built | | | | `model` |
+| Trim logic bench, flow violations and slack | 0, 0, 0 ns | not built | | | | `logic`, `flow` |
 
-Rows of our own, for what the locked rows cannot see (same run):
+Rows of our own, for what the locked rows cannot see. These come from `signoff sim` runs while the second cut was built, each marked with what it simulated, and the walk rows from the same runs on the extraction.
 
 | Row | Target | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-@OWN@
+| Clamp current at rest, PMOS and NMOS | at most 0.4 uA | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | `clamp` (schematic) |
+| Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm | 445, 272 Ohm | 352, 328 Ohm | 531, 473 Ohm | 356, 183 Ohm | `clamp` (schematic) |
+| Reset time, DC block from 0 V to within 5 mV | at most 150 us | 80 us | 116 us | 93 us | 65 us | `tia_settle` (schematic) |
+| Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps | 193, 206 ps | 221, 176 ps | | | `walk` (ss_cold by `make walk-cap`) |
+| Smallest DAC step (monotonic) | at least 0.2 mV | 0.50 mV | 0.41 mV | | | `pa_dac` |
+| Late or double marks, arm lead stepped from -0.8 to +0.5 ns | 0 | 0 | 0 | | | `late_arm` (schematic, first-cut `lm_tia`) |
+| Late or double marks, `lm_tcomp` alone | 0 | 0 | 0 | | | `tcomp_gate` |
 
 The schematic of the second cut alone misses the walk row at ss_cold. `signoff sim` runs of the schematics (before the `lm_tcomp` gate change, which adds 4 ps to every mark) gave a walk of 219, 268, 212 and 232 ps, noise of 95, 88, 108 and 92 nA, jitter of 50, 45, 56 and 50 ps and a phase margin of 132, 131, 131 and 135 deg at tt, ss_cold, ss_hot and ff_cold. The wiring of the drawn `lm_tia` brings the walk at ss_cold to 198 ps (design notes, lm_tia).
 
-The drawn blocks (`signoff run signoff/lm_tia.toml` and `signoff/lm_pa1.toml`, both `SIGNOFF PASS` in the same run):
+The drawn blocks (`signoff run signoff/lm_tia.toml` and `signoff run signoff/lm_pa1.toml`, each run alone, both `SIGNOFF PASS`):
 
 | Block | Area | Row | Figure |
 |---|---|---|---|
 | `lm_tia` | 51,361 um2 | wiring capacitance on `in`, at most 100 fF | 73.9 fF (174 fF with the `in_strap` fault) |
-| `lm_pa1` | 6,793 um2 | gain, 11 to 15 dB | @PA1GAIN@ |
+| `lm_pa1` | 6,793 um2 | gain, 11 to 15 dB | 12.0, 13.8, 12.2 and 11.5 dB at tt, ss_cold, ss_hot and ff_cold |
 
 ![lm_tia layout](doc/lm_tia.png) ![lm_pa1 layout](doc/lm_pa1.png)
 
