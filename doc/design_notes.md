@@ -112,7 +112,7 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Arming near its threshold.** The arm delay grows with the logarithm of the overdrive, so in `late_arm` the lead over the crossing goes from +0.5 to -0.5 ns within about 0.25 nA of a 1.2 uA echo at tt (1.1 nA of 0.99 uA at ss_cold). The search therefore bisects the amplitude 16 times between 0.25 and 2 uA and then interpolates against the logarithm of the amplitude above the largest one that did not arm.
 - **Step size for the arm window.** A whole-receiver run of 82 ns at 2 ps throughout took 226 s. `trtol=1` with a 100 ps limit takes 952 steps and 10 s, and its arm, crossing and stop edges lie within 5, 0.2 and 7 ps of the 2 ps run (tt, 2 uA).
 
-- **Offset samples ran into their time-out.** With `lm_pa1` extracted, every finger is its own device and each DC point of the offset sweeps costs about 4.5 times as much as on schematics. On a loaded machine a sample took 10 to 12 CPU minutes, and the bench's 10-minute limit stopped 27 of 30 samples in a whole run. The limit is back at the 30-minute default and the configuration doubles every time-out (`patience = 2`). The trimmed walk runs the same sweeps on the whole receiver, estimated at 25 CPU minutes a sample, so it moved to `make walk-trimmed` and stands in `signoff/pending`.
+- **Offset samples ran into their time-out.** With `lm_pa1` extracted, every finger is its own device and each DC point of the offset sweeps costs about 4.5 times as much as on schematics. On a loaded machine a sample took 10 to 12 CPU minutes, and the bench's 10-minute limit stopped most of the 30 samples of a whole run. The limit is back at the 30-minute default and the configuration doubles every time-out (`patience = 2`). The trimmed walk runs the same sweeps on the whole receiver, estimated at 25 CPU minutes a sample, so it moved to `make walk-trimmed` and stands in `signoff/pending`.
 
 ## Crossed corners
 
