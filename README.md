@@ -16,7 +16,7 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 
 ## Results
 
-Second cut. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit a9eda94, whose design is the one here. That run was stopped after 50 minutes, because every offset sample of the extracted `lm_pa1` ran into the bench's 10-minute time-out, which has since been raised. The offset row therefore has three samples, not thirty, and the whole run's wall time is not known yet.
+Second cut. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit a9eda94, whose design is the one here. That run was stopped after 50 minutes, because most offset samples of the extracted `lm_pa1` ran into the bench's 10-minute time-out, which has since been raised. The offset row therefore has three samples, not thirty, and the whole run's wall time is not known yet.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -55,6 +55,8 @@ The drawn blocks (`signoff run signoff/lm_tia.toml` and `signoff run signoff/lm_
 | `lm_pa1` | 6,793 um2 | gain, 11 to 15 dB | 12.0, 13.8, 12.2 and 11.5 dB at tt, ss_cold, ss_hot and ff_cold |
 
 ![lm_tia layout](doc/lm_tia.png) ![lm_pa1 layout](doc/lm_pa1.png)
+
+The walk after trim over 8 mismatch samples runs as `make walk-trimmed`, outside CI, and is not yet recorded on the second cut. At the crossed corners (`make crossed`) ff at 1.62 V and 85 C with low passives fails: the 2 uA echo gives no `stop` at code 10000 and the PMOS clamp carries 4.4 uA at rest (design notes, crossed corners).
 
 Rows that miss, and parts not built yet, stand in `signoff/pending` with their reasons. Only `SIGNOFF PASS` is signed off, and the receiver's configuration ends in `SIGNOFF OPEN`.
 
