@@ -33,13 +33,13 @@ Second cut. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extr
 | Model against transistors, walk | at most 40 ps | not built | | | | `model` |
 | Trim logic bench, flow violations and slack | 0, 0, 0 ns | not built | | | | `logic`, `flow` |
 
-Rows of our own, for what the locked rows cannot see. These come from `signoff sim` runs while the second cut was built, each marked with what it simulated, and the walk rows from the same runs on the extraction.
+Rows of our own, for what the locked rows cannot see. These come from `signoff sim` runs of the same design on the extraction, except where a row says otherwise.
 
 | Row | Target | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Clamp current at rest, PMOS and NMOS | at most 0.4 uA | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | `clamp` (schematic) |
-| Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm | 445, 272 Ohm | 352, 328 Ohm | 531, 473 Ohm | 356, 183 Ohm | `clamp` (schematic) |
-| Reset time, DC block from 0 V to within 5 mV | at most 150 us | 80 us | 116 us | 93 us | 65 us | `tia_settle` (schematic) |
+| Clamp current at rest, PMOS and NMOS | at most 0.4 uA | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | `clamp` |
+| Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm | 447, 273 Ohm | 351, 329 Ohm | 529, 479 Ohm | 360, 183 Ohm | `clamp` |
+| Reset time, DC block from 0 V to within 5 mV | at most 150 us | 79 us | 118 us | 95 us | 61 us | `tia_settle` |
 | Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps | 193, 206 ps | 221, 176 ps | | | `walk` (ss_cold by `make walk-cap`) |
 | Smallest DAC step (monotonic) | at least 0.2 mV | 0.50 mV | 0.41 mV | | | `pa_dac` |
 | Late or double marks, arm lead stepped from -0.8 to +0.5 ns | 0 | 0 | 0 | | | `late_arm` (schematic, first-cut `lm_tia`) |
