@@ -42,7 +42,7 @@ Rows of our own, for what the locked rows cannot see. These come from `signoff s
 | Reset time, DC block from 0 V to within 5 mV | at most 150 us | 79 us | 118 us | 95 us | 61 us | `tia_settle` |
 | Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps | 193, 206 ps | 221, 176 ps | | | `walk` (ss_cold by `make walk-cap`) |
 | Smallest DAC step (monotonic) | at least 0.2 mV | 0.50 mV | 0.41 mV | | | `pa_dac` |
-| Late or double marks, arm lead stepped from -0.8 to +0.5 ns | 0 | 0 | 0 | | | `late_arm` (schematic, first-cut `lm_tia`) |
+| Late or double marks, arm lead stepped from -0.8 to +0.5 ns | 0 | 0 of 28 echoes | 0 of 27 echoes | | | `late_arm` |
 | Late or double marks, `lm_tcomp` alone | 0 | 0 | 0 | | | `tcomp_gate` |
 
 The schematic of the second cut alone misses the walk row at ss_cold. `signoff sim` runs of the schematics (before the `lm_tcomp` gate change, which adds 4 ps to every mark) gave a walk of 219, 268, 212 and 232 ps, noise of 95, 88, 108 and 92 nA, jitter of 50, 45, 56 and 50 ps and a phase margin of 132, 131, 131 and 135 deg at tt, ss_cold, ss_hot and ff_cold. The wiring of the drawn `lm_tia` brings the walk at ss_cold to 198 ps (design notes, lm_tia).
