@@ -44,8 +44,10 @@ set num_threads=1
 set level = "$&vdd_level"
 set sweep_source = vdiff
 set span = 20m
-set coarse = 2.5m
-set halvings = 9
+* Nine coarse points, then ten halvings resolve 5 uV: every point costs a gmin stepping,
+* so few points is what keeps 30 samples short.
+set coarse = 5m
+set halvings = 10
 set input_p = inp
 set input_n = inn
 .endc

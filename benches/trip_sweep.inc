@@ -9,7 +9,12 @@
 * a point. So each code gets one coarse sweep, and the step that holds the trip is then
 * halved with single-point sweeps. Old plots are destroyed first, so a sweep
 * that fails leaves nothing to write.
+* With lm_pa1 and lm_pa2 together, Newton from the last point fails at nearly every point,
+* even far from the trip and with a larger iteration limit, and gmin stepping takes over.
+* noopiter goes to gmin stepping at once: the same trip points to the last digit, in 60 %
+* of the time.
 .control
+option noopiter
 set wr_singlescale
 set appendwrite
 let half_level = 0.5*$level

@@ -12,9 +12,9 @@ set num_threads=1
 set level = "$&vdd_level"
 set sweep_source = idrive
 set span = 0.25u
-set coarse = 0.025u
-* Six halvings resolve about 40 uV, a tenth of a step, which is all the code needs.
-set halvings = 6
+set coarse = 0.05u
+* Seven halvings resolve about 40 uV, a tenth of a step, which is all the code needs.
+set halvings = 7
 set input_p = xrx.out
 set input_n = xrx.ref
 .endc

@@ -8,12 +8,13 @@ xmt3 tail3 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21
 xmdis hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 5 uA, sets the arm width
 
 * THRESHOLD STAGE
-* The inp side load is about 2.7 times the inn side load, so the outputs cross only when the inn
-* device carries that much more current, near v(inp)-v(inn) = -90 mV. The threshold scales with
-* the overdrive of the pair. The pair is long because its offset adds straight to the threshold.
+* The inp side load is 1.5 times the inn side load (l=24 against 16), so the outputs cross only
+* when the inn device carries 1.5 times the current of the inp device: about half the lm_pa2 peak
+* of a 2 uA echo, so that echoes from about 1 uA up arm at tt. The threshold scales with the
+* overdrive of the pair. The pair is long because its offset adds straight to the threshold.
 xm1a d1a inp tail1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm1b d1b inn tail1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr1a vdd d1a vss sky130_fd_pr__res_high_po w=1.41 l=28
+xr1a vdd d1a vss sky130_fd_pr__res_high_po w=1.41 l=24
 xr1b vdd d1b vss sky130_fd_pr__res_high_po w=1.41 l=16
 
 * GAIN STAGE

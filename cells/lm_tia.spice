@@ -70,9 +70,9 @@ xccn out gn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * CLAMPS
 xmcp vss gp sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=13.05 pd=82.4 ps=92.7   $ wider adds Miller capacitance at in
-xrsp sp in vss sky130_fd_pr__res_high_po w=5.7 l=0.7   $ 40 Ohm; larger values let 2 mA echoes cross early
+xrsp sp in vss sky130_fd_pr__res_high_po w=5.7 l=0.7   $ 113 Ohm at tt, mostly contact heads; more lets 2 mA echoes cross early
 xmcn vdd gn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=41.2 ps=51.5   $ L=0.5 for little DIBL against its diode
-xrsn sn in vss sky130_fd_pr__res_high_po w=5.7 l=1.05   $ 60 Ohm
+xrsn sn in vss sky130_fd_pr__res_high_po w=5.7 l=1.05   $ 133 Ohm at tt
 
 * SETTLE SWITCH
 xms in settle out vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.19 pd=23 ps=25

@@ -26,11 +26,12 @@ Second cut, clamps referred to a replica of the rest level and a DC-block charge
 - **Gate capacitance multiplied by the drive.** Wider clamps (160/80 um, then 320/160 um) made walk worse (361 and 478 ps at tt). The capacitors that drive a gate also turn its gate-source capacitance into a Miller capacitance at `in` for small echoes (the 2 uA edge came 350 ps later at 320/160 um), and it disappears once `out` saturates, so large echoes come early. The clamps stay at 80/40 um and the drive comes from larger coupling capacitors.
 - **A MOS capacitor for large echoes did nothing.** A 100 to 200 um PMOS varactor at `in` with its gate on a quiet replica node moved no edge by more than 10 ps, and was dropped.
 - **Plateau at middle amplitudes, worst when cold.** Larger coupling capacitors and series resistors of 20 to 60 Ohm pulled the 2 mA edge back (a probe run at tt went from 286 to 193 ps over 2 uA, 200 uA, 630 uA and 2 mA), but the clamps then snap on just past the TIA's linear range and hold `in` on a plateau, so 200 and 630 uA come late. The subthreshold knee is sharper when cold, and the plateau with it: one such point walked 259 ps at ff_cold and 284 ps at ss_cold (`walk`). Halving the bias of both clamps moved the knee out by a few millivolts and helped at tt only. Series resistors of 150/230 Ohm flatten the plateau but let 2 mA come early again (296 ps at tt), and a second, standard-threshold clamp pair for large echoes did not change that.
-- **Walk of the second cut.** With 12 nA and 33 nA in the bias diodes, diodes twice the clamp width, and 40/60 Ohm in series, walk is 219 ps at tt, 268 ps at ss_cold, 212 ps at ss_hot and 232 ps at ff_cold (`walk`). That misses the 200 ps aim at every corner and the 250 ps limit at ss_cold. The first cut's clamps with this charger walked 199 ps at tt and 266 ps at ss_cold, 27 ps more than the first cut there with the charger on `in` as the only change at that node, and they carry 0.68 uA at rest at ss_hot (`clamp`), so they were not taken back.
+- **Walk of the second cut.** With 12 nA and 33 nA in the bias diodes, diodes twice the clamp width, and 0.7/1.05 um strips in series, walk is 219 ps at tt, 268 ps at ss_cold, 212 ps at ss_hot and 232 ps at ff_cold (`walk`). That misses the 200 ps aim at every corner and the 250 ps limit at ss_cold. The first cut's clamps with this charger walked 199 ps at tt and 266 ps at ss_cold, 27 ps more than the first cut there with the charger on `in` as the only change at that node, and they carry 0.68 uA at rest at ss_hot (`clamp`), so they were not taken back.
 - **20 mA echoes marked late.** The 20 mA echo is marked about 2.1 ns after the 2 uA echo at every corner (`walk_wide_pp_ps` 2175 ps at tt, against 406 ps for the first cut). This stretch row is not met, and its cause has not been analysed yet.
 - **Longer whole-receiver runs.** `function` now takes about 18 CPU minutes a corner against 8 for the first cut (tt and ss_cold, four runs sharing the machine), and `walk` about 10. The coupling capacitors and the extra nodes of the clamp drive are the likely cause. This was not measured apart.
 
-- **Walk met on the extraction, missed on the schematic.** At ss_cold the second cut walks 268 ps on schematics, 257 ps with only `lm_pa1` extracted, 208 ps with only `lm_tia` extracted and 198 ps with both (`walk`, private configurations that differ only in the layout keys). The wiring of the drawn `lm_tia` is therefore worth about 60 ps of walk at ss_cold, in the helpful direction. The node that does it is not isolated yet. Until it is made a drawn capacitor of the schematic, the schematic alone does not meet the walk row at ss_cold, and a change of the layout can move the walk by that much.
+- **Walk met on the extraction, missed on the schematic.** At ss_cold the second cut walks 268 ps on schematics, 257 ps with only `lm_pa1` extracted, 208 ps with only `lm_tia` extracted and 198 ps with both (`walk`, private configurations that differ only in the layout keys). The wiring of the drawn `lm_tia` is therefore worth about 60 ps of walk at ss_cold, in the helpful direction. The nodes are isolated in the next note.
+- **The nodes behind it: the clamp sources and gates.** Walk decks at ss_cold on the extraction with groups of `lm_tia`'s 358 extracted capacitors removed: all of them 265 ps, those at the clamp drive nodes (gp, gn, sp1, sn1, sp, sn) 249 ps, those at sp and sn alone 253 ps, at gp alone 231 ps, at gn 202 ps; the groups at `a`, `out`, `in` and `ref`, at the bias lines, the replica, the cascode gate and the charger each moved it by 7 ps or less from 198 ps. The largest of them is 48 fF from sp (between the PMOS clamp and its series resistor) to ground, with 9 fF from gp to sp. Added to the schematic, sp 48 fF, sn 13 fF, gp-sp 9 fF and gn-sn 4 fF bring the schematic walk at ss_cold from 270 to 229 ps, and with the larger capacitors on gp and gn as well to 216 ps (100 fF on sp and 30 fF on sn to ground alone give 246 ps). Against the run without the sp and sn capacitors, they make the echoes of 2 to 63 uA 65 to 68 ps later and those of 200 and 630 uA only 13 to 21 ps later (2 mA 8 ps), so the late middle amplitudes no longer stand out. These are not drawn capacitors of the schematic yet: until they are, the schematic alone misses the walk row at ss_cold, and a layout change near the clamps can move the walk by up to about 50 ps.
 
 ### Layout of lm_tia
 
@@ -38,7 +39,8 @@ The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from
 
 - **Via pads across columns (met1.2).** `sky130::via1_draw` widens met1 sideways to 0.36 um, so pads on neighbouring diffusion columns at 0.48 um pitch were 0.12 um apart. The script's vias now widen both metals along the wire instead.
 - **MIM pads (capm.11, met3.6).** The met3 landing pads of the capacitor plates sat 1.2 um from the capacitor, against 1.34 um, and a bare via stack left too little met3 area. The pads moved down and were enlarged to 0.6 um.
-- **Short clamp resistors (poly.1a).** The generator's contact heads reach 0.08 um into each end of a res_high_po_5p73 body, and Magic's rules want at least 0.35 um of body, so the shortest strip that passes is 0.51 um long. At 0.5 um Magic reported the error at some positions and not at others. The clamp resistors of l=0.3 and 0.5 um could therefore not be drawn. The schematic now takes 0.7 and 1.05 um (40 and 60 Ohm), which are drawn as they are.
+- **Short clamp resistors (poly.1a).** The generator's contact heads reach 0.08 um into each end of a res_high_po_5p73 body, and Magic's rules want at least 0.35 um of body, so the shortest strip that passes is 0.51 um long. At 0.5 um Magic reported the error at some positions and not at others. The clamp resistors of l=0.3 and 0.5 um could therefore not be drawn. The schematic now takes 0.7 and 1.05 um, which are drawn as they are.
+- **Clamp resistor values were sheet values.** The ohms named above for the clamp series resistors (20 to 60, 150/230, 460 Ohm) were worked out from the sheet resistance and the squares alone. The kit's model adds the contact heads, which dominate such short, wide strips: the 0.7 and 1.05 um strips of 5.7 um are 113 and 133 Ohm at tt and 126 and 148 Ohm at ss_cold (an operating point of the strips alone, with the generic model and with the width-specific model of the extraction, which agree within 1 %). The earlier trials kept their relative order, but not the values named.
 - **Contact resistance of split strips.** The replica load was first drawn as three strips in series. Each strip of res_high_po_0p69 carries its own 390 Ohm of contact resistance in the model, so the split added 780 Ohm (2.5 %) to the replica load, which sets the replica level against RL. It is now one 62 um strip, and only the two filter resistors (`xrpf`, `xrr`) stay split.
 - **Wiring on `in`.** The first extraction gave 77 fF on `in`, most of it to vdd (31 fF) and vss (19 fF). With the `in` track one slot clear of its neighbours it fell to 73.5 fF, and the guard ring about the input row brought it to 74.1 fF. With the longer clamp resistors of the second cut it is 73.9 fF (`in_wiring`, the same at every corner), against a budget of 100 fF.
 - **Receiver on the extraction.** With `lm_tia` extracted (and `lm_pa1` drawn, the other blocks on schematics), the loop at tt has 124.7 deg of phase margin at 318 MHz and a loop gain of 21.3, against 132.1 deg at 518 MHz and 21.4 on schematics (`loop`). The walk from 2 uA to 2 mA at tt is 197 ps, against 217 ps on schematics (`walk`). At 1.65 pF of APD capacitance the 20 mA echo of the wide range was left unmarked on the extraction (`walk`, tt, capd=1.65p), while the 2 uA to 2 mA walk there is 206 ps. At ss_cold the extracted walk is 198 ps (221 ps at 1.35 pF), and the 20 mA echo is left unmarked there too (`walk`, ss_cold).
@@ -66,6 +68,7 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 ## lm_trim and the offset bench
 
 - The offset bench's DC sweeps took about 3 min a sample. ngspice in HSPICE mode (ngbehavior=hsa) solves a full operating point at every DC point, which falls back to gmin stepping near the trip (high gain) and at every point once lm_tcomp holds latches. Fix: one 2.5 mV coarse sweep a code, then nine single-point halvings (5 uV), now about 1 min a sample at tt. Options (itl1, itl2, reltol, rshunt) and `set ngbehavior` inside .control changed nothing.
+- **gmin stepping at every DC point.** On a nominal ss_cold sample with `lm_pa1` extracted, a 40 mV sweep of 81 points took 15 s and started gmin stepping 62 times. Taken apart, the bias alone, `lm_pa1` alone and `lm_pa2` alone start none, but `lm_pa1` driving `lm_pa2` starts one at every point, far from the trip too, with or without `lm_tcomp`, and with itl2 at 1000. So every point costs one full stepping, in a sweep or alone. Fix: `option noopiter` (straight to the stepping, same trip points to the last digit, 200 s to 122 s a sample) and fewer points: a 5 mV coarse sweep (9 points) and ten halvings reach the same 5 uV as 17 points and nine halvings. A nominal sample now takes 82 s alone against 200 s (`signoff sim offset --corner ss_cold --samples 0`, code 16, 0.046 mV, trip points equal at every code).
 - ngspice carries on after errors inside a .control loop and still reaches the last echo (an `indexing a scalar` error went unnoticed at first). offset.py now searches the log for errors and fails the run.
 - `m=` on a subcircuit instance did not multiply the stand-in DAC units, so every bit had the same weight (the trip went with the number of ones in the code). Fix: separate unit instances, as the house rule asks for anyway.
 - Icarus 13 returns 1 from `$isunknown` of a concatenation even when every bit is known, so the reset test failed on clean outputs. Fix: test each output with its own `$isunknown`. A declaration with an initialiser inside an initial block is static in Icarus and is set at time 0, which broke a "code held" check. Fix: declare at module scope and assign in sequence.
@@ -78,6 +81,7 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - A 2/0.15 threshold pair left its tail node at 0.15 V at ss_cold (tail in triode, threshold moving). A 6/0.5 pair keeps the tail near 0.29 V and cuts the pair offset, which adds straight to the threshold.
 - The width scales with 1/ib, and lm_bias gives 14.4 uA at ss_cold. With 20 uA the block bench gives 34 to 48 ns over corners, and with the real bias current ss_cold gives 57 to 63 ns, so the tt width was set near 37 ns. The threshold also drops to about -70 mV at ss_cold with the real bias current.
 - In the whole chain at code 10000 the 2 uA echo peaks at only -95 mV (tt), -93 mV (ss_cold) and -86 mV (ss_hot) at the lm_pa2 output, half the planned -190 mV. With the -90 mV threshold (about -97 mV at ss_hot with its real bias) the 2 uA echo is not armed at ss_hot. Either the chain gain is restored or xr1a is shortened: l=32 gives -64 mV and l=28 gives -52 mV at tt (-56 mV at ss_hot, -45 mV at ss_cold).
+- **Threshold too close to the 2 uA echo.** With xr1a at l=28 the smallest armed echo was about 1.2 uA at tt (from `late_arm`), 60 % of the 2 uA echo rather than the half that the budget asks. At ff, 1.62 V, 85 C with low passives (a crossed corner) the 2 uA echo peaked at -66 mV at the lm_pa2 output against -86 mV at tt, and was not armed. In the whole receiver (extracted core, 2 ps step) l=24 brings the smallest armed echo to between 0.9 and 1.1 uA at tt (half the 2 uA echo) and between 1.4 and 1.7 uA at that crossing; l=22 to below 0.9 uA at tt and between 1.1 and 1.4 uA there. l=24 was taken: it meets the budget at tt and keeps the threshold well above 6 times the rms noise (about 0.6 uA at tt and 0.7 uA at ss_hot, from `noise`). Walk moved by less than 0.2 ps at the four corners.
 
 ## lm_tcomp
 
@@ -118,6 +122,8 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 
 `make crossed` runs each block's shortest bench at four crossings beside the locked corners: ss at 1.98 V and -20 C (ss_cold_high), ff at 1.62 V and 85 C (ff_hot_low), ss transistors with low passives at 1.62 V and -20 C (ss_cold_rlow) and ff transistors with high passives at 1.98 V and -20 C (ff_cold_rhigh), all with `lm_tia` and `lm_pa1` extracted. One run of the second cut (bias_op, startup, loop, clamp, tia_settle, pa_ac, pa_dac, comp_tran, tcomp_gate, function, walk) gave:
 
-- **ff_hot_low fails.** The 2 uA echo gave no `stop` at code 10000 (`walk`), the PMOS clamp carried 4.4 uA at rest against the 0.4 uA budget (`clamp`), and the chain gain fell to 20.2 dB with 16 mV of common-mode margin at the `lm_pa1` input (`pa_ac`). After a trim, `function` still marked all three echoes there (code 15). The cause is not isolated yet. The hot, fast corner at low supply brings the replica-biased PMOS clamp gate closest to conduction and gives the post-amplifiers their least gain, so the 2 uA echo is the first to lose its arming margin. It stays listed in `signoff/pending` until it is mended.
+- **ff_hot_low failed at first.** The 2 uA echo gave no `stop` at code 10000 (`walk`), the PMOS clamp carried 4.4 uA at rest against the 0.4 uA budget (`clamp`), and the chain gain in `pa_ac` fell to 20.2 dB with 16 mV of common-mode margin at the `lm_pa1` input (that bench feeds each block an ideal 20 uA, while `lm_bias` gives 28 uA there). After a trim, `function` still marked all three echoes there (code 15).
+- **Unarmed 2 uA echo: the arm threshold.** In the whole receiver the 2 uA echo peaked at -66 mV at the lm_pa2 output there against -86 mV at tt, while the arm threshold, set by the pair's overdrive, rises with the hotter, larger bias. The threshold was nearer the 2 uA peak than the budget's half (see lm_arm). With xr1a at l=24 `make crossed CROSSED=ff_hot_low` gives walk 193 ps with every echo marked (188 and 195 ps with the APD capacitance 10 % off), `function` 3 echoes at code 15, phase margin 118 deg, reset time 72 us, smallest DAC step 0.58 mV, `tcomp_gate` 0, bias start-up below 1e-8 %.
+- **PMOS clamp leakage at rest, listed.** The lvt clamp (80/0.35) leaks 4.4 uA with its gate 0.13 V above its source at 85 C on the ff corner. The bias diode runs at Vds near zero and the clamp at about 0.7 V, so drain-induced barrier lowering makes the clamp carry far more than its half of the diode's 12 nA. Two attempts: a standard-threshold clamp and diode (same sizes) carry 16 nA at rest there but lose the knee (2.4 kOhm at ff_hot_low, 4.0 kOhm at tt against 800 Ohm) and walk 284 ps at tt; lvt clamp and diode at l=0.5 carry 0.59 uA and walk 382 ps at tt (`clamp`, `walk`, extracted). The row stays missed at this crossing and is listed in `signoff/pending`; a diode that sees the clamp's drain voltage would be the next attempt.
 - **Everything else holds.** Walk was 222 ps (ss_cold_high), 204 ps (ss_cold_rlow) and 237 ps (ff_cold_rhigh), at most 241 ps with the APD capacitance 10 % off. The loop kept 118 to 127 deg of phase margin, the reset time was 72 to 95 us, the DAC stayed monotonic (smallest step 0.41 mV), `tcomp_gate` and the bias start-up passed, and `function` marked three echoes at every crossing. `comp_tran` finished at three crossings (it was stopped at ff_cold_rhigh before its transient ended).
 
