@@ -5,8 +5,10 @@ lm_arm and lm_tcomp on echo-shaped pulses at threshold, 2 uA and clipping level
 * A residual offset of +2 mV after trim leaves cmp high at rest, so the first lobe
 * must pull it low before arm rises.
 .param base=2m
-.param athresh=0.12
-.param asmall=0.19
+* lm_pa2 output levels of the second cut: a 2 uA echo peaks near -86 mV at tt, and lm_arm fires
+* from about -40 mV (an echo near 0.9 uA).
+.param athresh=0.05
+.param asmall=0.09
 .param alarge=0.5
 .include ../cells/lm_arm.spice
 .include ../cells/lm_tcomp.spice
@@ -45,25 +47,17 @@ xload stop 0 0 vddl vddl stop_load sky130_fd_sc_hd__buf_4
 .control
 set num_threads=1
 
-* DC TRIP POINTS
-* vsweep adds a DC step on the inp side. The PWL pulses are zero at DC.
+* DC TRIP POINT
+* vsweep adds a DC step on the inp side. The PWL pulses are zero at DC. lm_arm sees its input
+* through coupling capacitors, so it has no DC threshold; its threshold shows in the pulses.
 dc vsweep 0.01 -0.15 -0.0002
 let vdc = v(inp) - v(inn)
-let adc = v(arm)
 let cdc = v(xtcomp.cmp)
 let half = v(vdda)[0]/2
-let arm_threshold_mv = 1e3
 let tcomp_offset_mv = 1e3
 let n = length(vdc)
 let i = 1
 while i < n
-  if adc[i-1] < half
-    if adc[i] >= half
-      if arm_threshold_mv = 1e3
-        let arm_threshold_mv = 1e3*(vdc[i-1] + (half - adc[i-1])*(vdc[i] - vdc[i-1])/(adc[i] - adc[i-1]))
-      end
-    end
-  end
   if cdc[i-1] >= half
     if cdc[i] < half
       if tcomp_offset_mv = 1e3
@@ -73,7 +67,7 @@ while i < n
   end
   let i = i + 1
 end
-print arm_threshold_mv tcomp_offset_mv
+print tcomp_offset_mv
 
 * PULSES
 tran 5p 380n 0 10p

@@ -7,14 +7,27 @@ xmt2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21
 xmt3 tail3 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ 100 uA
 xmdis hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 5 uA, sets the arm width
 
+* INPUT COUPLING
+* The threshold stage sees the echo through 0.5 pF and 100 kOhm to the outputs' common mode,
+* about 55 ns. The baseline that the chain keeps for some 100 ns after a clipped echo (ref
+* follows the clipped out) and the chain's own offset then no longer reach the threshold.
+* The first lobe loses some height on the way, which the shorter xr1a gives back.
+xcca inp ga sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xccb inn gb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrba ga cm vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrbb gb cm vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrcp inp cm vss sky130_fd_pr__res_high_po w=0.35 l=200   $ 200 kOhm a side, no load on lm_pa2
+xrcn inn cm vss sky130_fd_pr__res_high_po w=0.35 l=200
+
 * THRESHOLD STAGE
-* The inp side load is 1.5 times the inn side load (l=24 against 16), so the outputs cross only
-* when the inn device carries 1.5 times the current of the inp device: about half the lm_pa2 peak
-* of a 2 uA echo, so that echoes from about 1 uA up arm at tt. The threshold scales with the
-* overdrive of the pair. The pair is long because its offset adds straight to the threshold.
-xm1a d1a inp tail1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1b d1b inn tail1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr1a vdd d1a vss sky130_fd_pr__res_high_po w=1.41 l=24
+* The ga side load is 1.375 times the gb side load (l=22 against 16), so the outputs cross only
+* when the gb device carries 1.375 times the current of the ga device: near -40 mV at the lm_pa2
+* output at tt, less than half the peak of a 2 uA echo, so that echoes from about 0.9 uA up arm.
+* The threshold scales with the overdrive of the pair. The pair is long because its offset
+* adds straight to the threshold.
+xm1a d1a ga tail1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1b d1b gb tail1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xr1a vdd d1a vss sky130_fd_pr__res_high_po w=1.41 l=22
 xr1b vdd d1b vss sky130_fd_pr__res_high_po w=1.41 l=16
 
 * GAIN STAGE

@@ -213,3 +213,41 @@ second cut. The findings and what covers them:
      - Reported, with a supply-noise requirement in the datasheet.
      - ``psrr``: pending.
 
+
+Found at the crossed corners
+----------------------------
+
+The crossed-corner runs of the second cut (``make crossed``) showed two faults
+of the plan's arming, not found by a review. The arming input changed with
+them and has not been reviewed by anyone outside the design since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The arm threshold sat at 60 % of the 2 uA echo, not half, and rose
+       with the bias current: at ff, 1.62 V, 85 C with low passives the
+       2 uA echo was not armed.
+     - serious
+     - Threshold stage load ratio lowered; smallest armed echo near 0.9 uA
+       at tt.
+     - ``late_arm`` (amplitude at which ``arm`` rises at the crossing, tt
+       and ss_cold), ``walk`` at every corner, ``make crossed``.
+   * - C2
+     - A clipped echo moves ``ref`` by 3 to 8 mV, and the baseline it
+       leaves in ``out - ref`` held ``arm`` high for up to 470 ns, so the
+       next echo 400 ns later was not marked at ff, 1.98 V, -20 C with high
+       passives (26 ns to spare at the locked ff_cold).
+     - serious
+     - ``lm_arm`` takes its input through coupling capacitors (about
+       55 ns), so neither that baseline nor the chain's offset reaches the
+       threshold.
+     - ``function`` at every corner (2 mA, 63 uA, 2 uA, 400 ns apart),
+       ``make crossed``. The baseline's effect on the timing of the next
+       echo: ``echo_pair``, pending.
