@@ -21,24 +21,27 @@ xrcn inn cm vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * THRESHOLD STAGE
 * The ga side load is 1.375 times the gb side load (l=22 against 16), so the outputs cross only
-* when the gb device carries 1.375 times the current of the ga device: near -40 mV at the lm_pa2
-* output at tt, less than half the peak of a 2 uA echo, so that echoes from about 0.9 uA up arm.
-* The threshold scales with the overdrive of the pair. The pair is long because its offset
-* adds straight to the threshold.
+* when the gb device carries 1.375 times the current of the ga device: an echo lobe of about
+* 38 mV at the lm_pa2 output at tt, less than half the peak of a 2 uA echo, so that echoes from
+* about 0.85 uA up arm. The threshold scales with the overdrive of the pair (27 to 39 mV at ss_cold
+* over 16 mismatch samples, lm_arm alone). The pair is long because its offset adds straight to
+* the threshold.
 xm1a d1a ga tail1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm1b d1b gb tail1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xr1a vdd d1a vss sky130_fd_pr__res_high_po w=1.41 l=22
 xr1b vdd d1b vss sky130_fd_pr__res_high_po w=1.41 l=16
 
 * GAIN STAGE
-xm2a d2a d1a tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xm2b d2b d1b tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 8/0.5 in this stage and the next: at 4/0.15 their offset spread the threshold over 21 to 38 mV
+* in 30 mismatch samples at ss_cold, below 6 times the rms noise in some.
+xm2a d2a d1a tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xm2b d2b d1b tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xr2a vdd d2a vss sky130_fd_pr__res_high_po w=1.41 l=26
 xr2b vdd d2b vss sky130_fd_pr__res_high_po w=1.41 l=26
 
 * DECISION STAGE
-xm3a d3a d2a tail3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xm3b fire d2b tail3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xm3a d3a d2a tail3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xm3b fire d2b tail3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xmp3a d3a d3a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp3b fire d3a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -219,7 +219,8 @@ Found at the crossed corners
 
 The crossed-corner runs of the second cut (``make crossed``) showed two faults
 of the plan's arming, not found by a review. The arming input changed with
-them and has not been reviewed by anyone outside the design since.
+them, and that change was then reviewed in the same way, by a reviewer with
+only the specification, the plan and the changed block (C3).
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +252,12 @@ them and has not been reviewed by anyone outside the design since.
      - ``function`` at every corner (2 mA, 63 uA, 2 uA, 400 ns apart),
        ``make crossed``. The baseline's effect on the timing of the next
        echo: ``echo_pair``, pending.
+   * - C3
+     - Review of the coupled input (``lm_arm`` alone): mismatch spread the
+       threshold over 21.5 to 38 mV at ss_cold, 7 of 30 samples below 6
+       times the rms noise. After the fix, without mismatch, it still moves
+       from 32 mV (ss_cold) to 42 mV (ss_hot) with the pair's overdrive.
+     - serious
+     - Gain and decision stages at 8/0.5 (27 to 39 mV over 16 samples at
+       ss_cold). A threshold set by an explicit offset: not made.
+     - Pending (``arm-threshold`` in ``signoff/pending``).

@@ -83,6 +83,7 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - In the whole chain at code 10000 the 2 uA echo peaks at only -95 mV (tt), -93 mV (ss_cold) and -86 mV (ss_hot) at the lm_pa2 output, half the planned -190 mV. With the -90 mV threshold (about -97 mV at ss_hot with its real bias) the 2 uA echo is not armed at ss_hot. Either the chain gain is restored or xr1a is shortened: l=32 gives -64 mV and l=28 gives -52 mV at tt (-56 mV at ss_hot, -45 mV at ss_cold).
 - **Threshold too close to the 2 uA echo.** With xr1a at l=28 the smallest armed echo was about 1.2 uA at tt (from `late_arm`), 60 % of the 2 uA echo rather than the half that the budget asks. At ff, 1.62 V, 85 C with low passives (a crossed corner) the 2 uA echo peaked at -66 mV at the lm_pa2 output against -86 mV at tt, and was not armed. In the whole receiver (extracted core, 2 ps step) l=24 brings the smallest armed echo to between 0.9 and 1.1 uA at tt and between 1.4 and 1.7 uA at that crossing; l=26 leaves only 1.7 to 1.9 uA there.
 - **Arm held by the baseline after a clipped echo.** With l=24, `function` at ff, 1.98 V, -20 C with high passives (a crossed corner) marked 2 echoes: the 63 uA echo 400 ns after the 2 mA echo gave no `stop`. A clipped echo drives `out` about 0.63 V down for some 2 ns and then 0.56 V up for some 6 ns (2 mA at ff_cold), so `ref`, its 200 ns low-pass, rises by 3 to 8 mV and `out - ref` leaves a baseline of -75 to -84 mV at the lm_pa2 output that decays over some 200 ns. Past the lower threshold it kept `arm` high until 470 ns after the 2 mA echo, so the first-edge latch was still set when the 63 uA echo came. At the locked ff_cold `arm` fell 374 ns after it, 26 ns before the next echo. A `ref` low-pass five times slower (xrr 950 um) marked all three, but the trim then picked code 24 against 16, because `ref` had not settled from the reset release when the search began, and the drawn `lm_tia` grew from 51,361 to 67,818 um2; it was not kept. Fix: `lm_arm` takes its input through 0.5 pF and 100 kOhm to the common mode of the lm_pa2 outputs (about 55 ns), which removes the slow baseline and the chain's DC offset from the threshold, and xr1a goes to l=22 to give back what the first lobe loses in the coupling. The smallest armed echo is then between 0.8 and 1.0 uA at tt and below 1.4 uA at ff_hot_low, and after the 2 mA echo of `function` `arm` falls 53 ns (tt), 120 ns (ff_cold) and 162 ns (ff_cold_rhigh) after it. A coupling of 0.3 pF (31 ns) with l=24 left between 1.7 and 2.0 uA at ff_hot_low. `comp_tran` no longer prints a DC arm threshold, which the coupling removes.
+- **Review of the coupled input.** A review of the change (lm_arm alone, synthetic echoes) found the threshold spread by mismatch: 21.5 to 38 mV over 30 samples at ss_cold with 14 uA, 7 of them below 6 times the rms noise (25.8 mV, from 100 nA over 43 kOhm), mostly from the 4/0.15 devices of the gain and decision stages. At 8/0.5 they give 27 to 39 mV over 16 samples there (same bench); without mismatch the threshold is 32 mV at ss_cold (14 uA), 38 mV at tt (20 uA), 42 mV at ss_hot (19 uA) and 36 mV at ff_cold (23 uA). It follows the pair's overdrive, so over corners and mismatch it does not fit the 17 mV between the budget's two ends (6 times the noise, half the 2 uA echo): that needs a threshold set by an explicit offset on the coupled gates, and is listed in `signoff/pending`. The same review found that the coupling keeps 94 % of the first lobe and that `arm` still leads the crossing by more than 1.5 ns, and three smaller items for later work: loading `code_in` in normal mode steps the chain by the untrimmed offset, which can fire `arm` for up to 160 ns (a datasheet rule: no echo within 200 ns of the load); after a clipped echo that stays clipped longer on one side, the coupling leaves a baseline of the other sign and a 2 uA echo 60 ns later was not armed at ss_hot with 28 uA (`echo_pair` should sweep both asymmetries); and with 28 uA (ff_hot_low) `arm` is only 26 to 28 ns wide against 30 to 60 ns.
 
 ## lm_tcomp
 
