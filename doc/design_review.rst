@@ -160,7 +160,8 @@ second cut. The findings and what covers them:
      - Clamps referred to the rest level of ``in`` through a replica of the
        input device's operating point.
      - ``walk`` at every corner and ``walk_cap`` at tt, on the extracted
-       core, and ``walk_trimmed`` over 8 samples at ss_cold. On the schematic
+       core, and ``walk_trimmed`` over 8 samples at ss_cold (``make
+       walk-trimmed``, 187 to 205 ps). On the schematic
        the second cut walks 268 ps at ss_cold; the extracted core meets the
        row (see the design notes).
    * - T2
@@ -205,7 +206,9 @@ second cut. The findings and what covers them:
      - Eight samples of five amplitudes for the trimmed walk, capacitance at
        tt in CI, a fine step only around measured edges, and every sample
        and capacitance its own run.
-     - The whole run's wall time, stated with each landing.
+     - The whole run's wall time, stated with each landing: 1663 s on 8
+       cores for ``.ci/run`` of commit d258de6; the trimmed walk runs as
+       ``make walk-trimmed``, outside CI.
    * - T7
      - Supply ripple reaches the comparator input amplified about 10 times
        through RL and the single-ended ``ref``.

@@ -16,38 +16,39 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 
 ## Results
 
-Second cut. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit a9eda94, whose design is the one here. That run was stopped after 50 minutes, because most offset samples of the extracted `lm_pa1` ran into the bench's 10-minute time-out, which has since been raised. The offset row therefore has three samples, not thirty, and the whole run's wall time is not known yet.
+Second cut. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit d258de6 with an empty HOME, which ended green in 1663 s (27.7 minutes) on 8 cores; the receiver's `signoff run` ended `SIGNOFF OPEN` with only the rows of `signoff/pending` open, and both drawn blocks `SIGNOFF PASS`.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | Echoes marked after a trim (2 mA, 63 uA, 2 uA) | 3 | 3 | 3 | 3 | 3 | `function` |
-| Walk, 2 uA to 2 mA | at most 250 ps | 197 ps | 198 ps | 211 ps | 185 ps | `walk` |
-| Walk, 2 uA to 20 mA (stretch) | at most 250 ps | 2234 ps | 20 mA unmarked | 20 mA unmarked | 2032 ps | `walk` (missed) |
+| Walk, 2 uA to 2 mA | at most 250 ps | 197 ps | 198 ps | 210 ps | 186 ps | `walk` |
+| Walk, 2 uA to 20 mA (stretch) | at most 250 ps | 2234 ps | | | | `walk` (missed; the 20 mA echo is marked about 2 ns late) |
 | Noise at the comparator input over peak transimpedance | at most 150 nA | 98 nA | 92 nA | 113 nA | 92 nA | `noise` (.noise estimate) |
 | Jitter at 2 uA | at most 200 ps | 49 ps | 45 ps | 56 ps | 48 ps | `noise` |
-| Residual offset after trim, worst of 3 of the 30 samples | at most 1.5 mV | | 0.23 mV | | | `offset` |
-| Offset before trim, worst of 3 of the 30 samples (reported) | | | 4.55 mV | | | `offset` |
+| Residual offset after trim, worst of 30 samples | at most 1.5 mV | | 0.58 mV | | | `offset` |
+| Offset before trim, worst of 30 samples (reported) | | | 4.55 mV | | | `offset` |
 | Supply current, idle | at most 17.6 mA | 6.73 mA | | | | `supply` |
 | Bias error 2 us after a 10 us ramp | at most 2 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | `startup` |
 | TIA phase margin, 1.5 pF at the input | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | `loop` |
 | Model against transistors, walk | at most 40 ps | not built | | | | `model` |
 | Trim logic bench, flow violations and slack | 0, 0, 0 ns | not built | | | | `logic`, `flow` |
 
-Rows of our own, for what the locked rows cannot see. These come from `signoff sim` runs of the same design on the extraction, except where a row says otherwise.
+Rows of our own, for what the locked rows cannot see, from the same run except where the bench column names a recorded run (`signoff sim` of the same design on the extraction).
 
 | Row | Target | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | Clamp current at rest, PMOS and NMOS | at most 0.4 uA | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | `clamp` |
 | Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm | 447, 273 Ohm | 351, 329 Ohm | 529, 479 Ohm | 360, 183 Ohm | `clamp` |
 | Reset time, DC block from 0 V to within 5 mV | at most 150 us | 79 us | 118 us | 95 us | 61 us | `tia_settle` |
-| Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps | 193, 206 ps | 221, 176 ps | | | `walk` (ss_cold by `make walk-cap`) |
-| Smallest DAC step (monotonic) | at least 0.2 mV | 0.50 mV | 0.41 mV | | | `pa_dac` |
-| Late or double marks, arm lead stepped from -0.8 to +0.5 ns | 0 | 0 of 28 echoes | 0 of 27 echoes | | | `late_arm` |
+| Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps | 193, 205 ps | 221, 176 ps | | | `walk` (ss_cold by `make walk-cap`) |
+| Walk after trim, 8 mismatch samples (2 uA to 2 mA), and echoes left unmarked | at most 250 ps, 0 | | 187 to 205 ps, 0 | | | `make walk-trimmed` (codes 8 to 18, residual 0.14 to 0.38 mV) |
+| Smallest DAC step (monotonic) | at least 0.2 mV | 0.50 mV | 0.41 mV | 0.54 mV | 0.46 mV | `pa_dac` |
+| Late or double marks, arm lead stepped from -0.8 to +0.5 ns | 0 | 0 of 28 echoes | 0 of 29 echoes | | | `late_arm` (`arm` rises at the first crossing for echoes of 0.85 and 0.74 uA) |
 | Late or double marks, `lm_tcomp` alone | 0 | 0 | 0 | | | `tcomp_gate` |
 
-The schematic of the second cut alone misses the walk row at ss_cold. `signoff sim` runs of the schematics (before the `lm_tcomp` gate change, which adds 4 ps to every mark) gave a walk of 219, 268, 212 and 232 ps, noise of 95, 88, 108 and 92 nA, jitter of 50, 45, 56 and 50 ps and a phase margin of 132, 131, 131 and 135 deg at tt, ss_cold, ss_hot and ff_cold. The wiring of the drawn `lm_tia` brings the walk at ss_cold to 198 ps (design notes, lm_tia).
+The schematic of the second cut alone misses the walk row at ss_cold. `signoff sim` runs of the schematics (before the `lm_tcomp` gate change and the `lm_arm` changes, neither of which moves a walk delay by more than 4 ps) gave a walk of 219, 268, 212 and 232 ps, noise of 95, 88, 108 and 92 nA, jitter of 50, 45, 56 and 50 ps and a phase margin of 132, 131, 131 and 135 deg at tt, ss_cold, ss_hot and ff_cold. The extracted capacitance at the clamps' source nodes and gates in the drawn `lm_tia` brings the walk at ss_cold to 198 ps (design notes, lm_tia).
 
-The drawn blocks (`signoff run signoff/lm_tia.toml` and `signoff run signoff/lm_pa1.toml`, each run alone, both `SIGNOFF PASS`):
+The drawn blocks (`signoff run signoff/lm_tia.toml` and `signoff run signoff/lm_pa1.toml` in the same `.ci/run`, both `SIGNOFF PASS`):
 
 | Block | Area | Row | Figure |
 |---|---|---|---|
@@ -56,7 +57,7 @@ The drawn blocks (`signoff run signoff/lm_tia.toml` and `signoff run signoff/lm_
 
 ![lm_tia layout](doc/lm_tia.png) ![lm_pa1 layout](doc/lm_pa1.png)
 
-The walk after trim over 8 mismatch samples runs as `make walk-trimmed`, outside CI, and is not yet recorded on the second cut. At the crossed corners (`make crossed`) ff at 1.62 V and 85 C with low passives fails: the 2 uA echo gives no `stop` at code 10000 and the PMOS clamp carries 4.4 uA at rest (design notes, crossed corners).
+At the crossed corners (`make crossed`: ss at 1.98 V and -20 C, ff at 1.62 V and 85 C with low passives, ss with low passives at 1.62 V and -20 C, ff with high passives at 1.98 V and -20 C) every row run holds except one: at ff, 1.62 V, 85 C with low passives the PMOS clamp leaks 4.4 uA at rest against 0.4 uA. Walk there is 222, 193, 204 and 237 ps, `function` marks 3 echoes at each, the phase margin is 118 to 127 deg and the reset time 72 to 95 us (design notes, crossed corners).
 
 Rows that miss, and parts not built yet, stand in `signoff/pending` with their reasons. Only `SIGNOFF PASS` is signed off, and the receiver's configuration ends in `SIGNOFF OPEN`.
 

@@ -119,6 +119,7 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Step size for the arm window.** A whole-receiver run of 82 ns at 2 ps throughout took 226 s. `trtol=1` with a 100 ps limit takes 952 steps and 10 s, and its arm, crossing and stop edges lie within 5, 0.2 and 7 ps of the 2 ps run (tt, 2 uA).
 
 - **Offset samples ran into their time-out.** With `lm_pa1` extracted, every finger is its own device and each DC point of the offset sweeps costs about 4.5 times as much as on schematics. On a loaded machine a sample took 10 to 12 CPU minutes, and the bench's 10-minute limit stopped most of the 30 samples of a whole run. The limit is back at the 30-minute default and the configuration doubles every time-out (`patience = 2`). The trimmed walk runs the same sweeps on the whole receiver, estimated at 25 CPU minutes a sample, so it moved to `make walk-trimmed` and stands in `signoff/pending`.
+- **Whole run after the sweep fix.** With `noopiter` and the shorter sweeps (the offset bench and the trimmed walk), a `.ci/run` of commit d258de6 on a clean clone took 1663 s on 8 cores, the receiver's spec group 1143 s of it and its three faults 491 s. Near the end of the spec group only `late_arm` at tt was seen running: its 46 runs go one after another in one command. The trimmed walk stays outside CI: `make walk-trimmed` took about 17 minutes on 8 cores (8 samples, each about 17 CPU minutes).
 
 ## Crossed corners
 
@@ -128,4 +129,5 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Unarmed 2 uA echo: the arm threshold.** In the whole receiver the 2 uA echo peaked at -66 mV at the lm_pa2 output there against -86 mV at tt, while the arm threshold, set by the pair's overdrive, rises with the hotter, larger bias. The threshold was nearer the 2 uA peak than the budget's half (see lm_arm). With xr1a at l=24 `make crossed CROSSED=ff_hot_low` gives walk 193 ps with every echo marked (188 and 195 ps with the APD capacitance 10 % off), `function` 3 echoes at code 15, phase margin 118 deg, reset time 72 us, smallest DAC step 0.58 mV, `tcomp_gate` 0, bias start-up below 1e-8 %.
 - **PMOS clamp leakage at rest, listed.** The lvt clamp (80/0.35) leaks 4.4 uA with its gate 0.13 V above its source at 85 C on the ff corner. The bias diode runs at Vds near zero and the clamp at about 0.7 V, so drain-induced barrier lowering makes the clamp carry far more than its half of the diode's 12 nA. Two attempts: a standard-threshold clamp and diode (same sizes) carry 16 nA at rest there but lose the knee (2.4 kOhm at ff_hot_low, 4.0 kOhm at tt against 800 Ohm) and walk 284 ps at tt; lvt clamp and diode at l=0.5 carry 0.59 uA and walk 382 ps at tt (`clamp`, `walk`, extracted). The row stays missed at this crossing and is listed in `signoff/pending`; a diode that sees the clamp's drain voltage would be the next attempt.
 - **Everything else holds.** Walk was 222 ps (ss_cold_high), 204 ps (ss_cold_rlow) and 237 ps (ff_cold_rhigh), at most 241 ps with the APD capacitance 10 % off. The loop kept 118 to 127 deg of phase margin, the reset time was 72 to 95 us, the DAC stayed monotonic (smallest step 0.41 mV), `tcomp_gate` and the bias start-up passed, and `function` marked three echoes at every crossing. `comp_tran` finished at three crossings (it was stopped at ff_cold_rhigh before its transient ended).
-
+- **The 63 uA echo after a 2 mA echo at ff_cold_rhigh.** With the lower threshold (l=24, still DC-coupled) `function` there marked only 2 echoes: the baseline that `ref` leaves after the clipped 2 mA echo held `arm` high (see lm_arm). With the coupled `lm_arm` input all three are marked.
+- **Final run.** `make crossed` on the design of commit d258de6 (coupled `lm_arm`, 8/0.5 gain and decision stages): walk 222, 193, 204 and 237 ps (ss_cold_high, ff_hot_low, ss_cold_rlow, ff_cold_rhigh), 184 to 240 ps with the APD capacitance 10 % off; `function` 3 echoes at each (codes 16, 15, 15, 16); phase margin 118 to 127 deg; reset time 72 to 95 us; smallest DAC step 0.41 mV; `tcomp_gate` 0; bias error below 1e-8 %; clamps within budget except the PMOS clamp at rest at ff_hot_low (4.4 uA). `comp_tran` there gives `arm` 29 to 36 ns wide at ff_hot_low, short of the 30 to 60 ns plan for near-threshold echoes, and 39 to 52 ns at the other three crossings.
