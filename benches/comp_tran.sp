@@ -6,7 +6,7 @@ lm_arm and lm_tcomp on echo-shaped pulses at threshold, 2 uA and clipping level
 * must pull it low before arm rises.
 .param base=2m
 * lm_pa2 output levels of the second cut: a 2 uA echo peaks near -86 mV at tt, and lm_arm fires
-* from about -40 mV (an echo near 0.9 uA).
+* on an echo lobe from about -38 mV (an echo near 0.85 uA).
 .param athresh=0.05
 .param asmall=0.09
 .param alarge=0.5

@@ -4,15 +4,12 @@
 * sources vcode4 to vcode0.
 * Every point is written as the lm_pa1 input difference, v(stop) and the code.
 *
-* ngspice in HSPICE mode solves a full operating point at every DC point, which falls back
-* to gmin stepping near the trip where the chain's gain is highest, and costs about 50 ms
-* a point. So each code gets one coarse sweep, and the step that holds the trip is then
-* halved with single-point sweeps. Old plots are destroyed first, so a sweep
-* that fails leaves nothing to write.
-* With lm_pa1 and lm_pa2 together, Newton from the last point fails at nearly every point,
-* even far from the trip and with a larger iteration limit, and gmin stepping takes over.
-* noopiter goes to gmin stepping at once: the same trip points to the last digit, in 60 %
-* of the time.
+* With lm_pa1 driving lm_pa2, Newton from the last point fails at nearly every DC point, even
+* far from the trip and with a larger iteration limit, so every point costs one gmin stepping,
+* whether in a sweep or alone. noopiter goes to the stepping at once (the same trip points to
+* the last digit, in 60 % of the time), and few points keep a code short: one coarse sweep, then
+* the step that holds the trip halved with single-point sweeps. Old plots are destroyed first,
+* so a sweep that fails leaves nothing to write.
 .control
 option noopiter
 set wr_singlescale
