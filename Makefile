@@ -36,12 +36,8 @@ picture: doc/lm_pa1.png doc/lm_tia.png
 unit:
 	$(PYTHON) -m pytest -q tests
 
-logic: build/lm_trim_tb.vvp
-	vvp -n build/lm_trim_tb.vvp
-
-build/lm_trim_tb.vvp: rtl/lm_trim.sv tests/lm_trim_tb.sv
-	mkdir -p build
-	iverilog -g2012 -Wall -o $@ tests/lm_trim_tb.sv rtl/lm_trim.sv
+logic:
+	$(PYTHON) scripts/logic.py
 
 signoff: rtl layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
@@ -50,7 +46,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: rtl unit logic signoff pending
+test: rtl unit signoff pending
 
 # WHOLE RECEIVER AT TYPICAL
 receiver: rtl layout

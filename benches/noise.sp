@@ -28,6 +28,9 @@ set num_threads=1
 
 * NOISE, 10 MHz TO 1 GHZ
 noise v(xrx.p2p, xrx.p2n) iapd dec 100 10meg 1g
+* The density is written into the run's folder for the datasheet.
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let vn_rms = onoise_total
 

@@ -31,6 +31,9 @@ xpa2 vdd 0 midp midn outp outn 0 ib2 lm_pa2
 
 .control
 set num_threads=1
+* lm_pa1 driving lm_pa2 needs a gmin stepping at nearly every DC point, so Newton from the
+* last point is skipped. The offsets are the same to the last digit, in 60 % of the time.
+option noopiter
 let offsets = vector(32)
 let chain_offsets = vector(32)
 let high = @vdd[dc]
