@@ -72,3 +72,10 @@ crossed: rtl layout
 
 clean:
 	rm -rf build
+
+# TRIM LOGIC FLOW
+# The stock OpenROAD flow on lm_trim by hand, into build/flow; the flow bench of
+# signoff/linmark.toml runs the same script in its own folder.
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow.py --work build/flow
