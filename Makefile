@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all rtl layout picture test unit logic signoff receiver pending walk-cap walk-trimmed crossed clean
+.PHONY: all rtl layout picture test unit logic signoff receiver pending walk-cap walk-trimmed model-fine model-trimmed crossed clean
 
 all: rtl
 
@@ -62,6 +62,16 @@ walk-cap: rtl layout
 
 walk-trimmed: rtl layout
 	$(SIGNOFF) sim signoff/recorded/linmark.toml walk_trimmed --samples 8
+
+model-fine: rtl layout
+	$(SIGNOFF) sim signoff/recorded/linmark.toml model_fine
+
+model-trimmed: rtl layout
+	$(SIGNOFF) sim signoff/linmark.toml offset --corner ss_cold --samples 30 --out build/signoff/offset30
+	mkdir -p build/model
+	cat build/signoff/offset30/spec/offset/*/command.log | sed -n 's/^residual_mv = //p' > build/model/residuals.txt
+	test $$(wc -l < build/model/residuals.txt) -eq 30
+	$(SIGNOFF) sim signoff/recorded/linmark.toml model_trimmed --corner ss_cold
 
 crossed: rtl layout
 	$(SIGNOFF) sim signoff/crossed/linmark.toml bias_op startup loop clamp tia_settle pa_ac pa_dac comp_tran tcomp_gate function walk --corner $(CROSSED)

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import re
 import subprocess
@@ -400,15 +401,41 @@ def vvp(image, workdir, *arguments):
     return result.stdout
 
 
-def model_delays(workdir, parameters, levels):
-    image = icarus(workdir, "lm_rx_walk_tb.sv", "walk.vvp")
-    delays = {}
-    for level in levels:
+def model_delays(workdir, parameters, levels, offset_mv=0.0, workers=1):
+    image = workdir / "walk.vvp"
+    if not image.is_file():
+        icarus(workdir, "lm_rx_walk_tb.sv", image.name)
+
+    def one(level):
         amplitude = float(level[:-1]) * 1e-9
-        text = vvp(image, workdir, f"+lm_rx_params={parameters}", f"+amplitude={amplitude:.6e}")
+        text = vvp(image, workdir, f"+lm_rx_params={parameters}", f"+amplitude={amplitude:.6e}",
+                   f"+lm_rx_offset_mv={offset_mv:.6f}")
         match = re.search(r"^delay_ps = ([-+0-9.eE]+)$", text, re.MULTILINE)
-        delays[level] = float(match.group(1)) if match else None
-    return delays
+        if not match and "unmarked" not in text:
+            raise BenchError(f"the walk bench gave no result at {level}:\n{text}")
+        return float(match.group(1)) if match else None
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(levels, pool.map(one, levels)))
+
+
+def fine_levels():
+    """Nine amplitudes a decade from 2 uA to 20 mA, named in nA like the walk bench's."""
+    return [f"{round(2000 * 10 ** (k / 9))}n" for k in range(37)]
+
+
+def read_offsets(path):
+    values = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            values.append(float(line))
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {line!r} is no offset") from None
+    if not values:
+        raise BenchError(f"{path} holds no offsets")
+    return values
 
 
 def model_trim(workdir, parameters, offsets_mv):
@@ -475,20 +502,30 @@ def network_and_arm(workdir, common, stdcells, rest_in, rest_out, conductances, 
     return axis_in, tia_q, tia_p, delay_grid, clear_delay, arm_figures(text, workdir)
 
 
-def dac_and_walk(workdir, header, netlist, stdcells):
+def dac_and_walk(workdir, header, netlist, stdcells, transistors):
     text = run_deck(with_netlist(BENCHES / "pa_dac.sp", workdir, header, netlist, stdcells),
                     workdir, "step_min_mv")
-    walk = run_deck(with_netlist(BENCHES / "walk.sp", workdir, header, netlist, stdcells),
-                    workdir, "unmarked =")
+    walk = None
+    if transistors:
+        walk = run_deck(with_netlist(BENCHES / "walk.sp", workdir, header, netlist, stdcells),
+                        workdir, "unmarked =")
     return dac_offsets(text), walk
 
 
 def main():
+    # The transistors' walk is simulated again only at the corners named here. Elsewhere the
+    # walk bench has it, and the model's delays are printed alone.
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--transistors", nargs="*", default=[], metavar="CORNER")
+    parser.add_argument("--fine", action="store_true", help="also walk in fine steps to 20 mA")
+    parser.add_argument("--offsets", metavar="FILE", help="also walk with each residual offset in mV")
+    arguments = parser.parse_args()
     try:
         header = Path(environment("SIGNOFF_HEADER"))
         netlist = Path(environment("SIGNOFF_NETLIST"))
         workdir = Path(environment("SIGNOFF_DIR"))
         vdd = float(environment("SIGNOFF_VDD"))
+        compare = environment("SIGNOFF_CORNER") in arguments.transistors
         workdir.mkdir(parents=True, exist_ok=True)
         stdcells = workdir / "stdcells.spice"
         stdcells.write_text(standard_cells(netlist.read_text(), header.read_text()))
@@ -506,7 +543,7 @@ def main():
         with ThreadPoolExecutor(max_workers=2) as pool:
             first = pool.submit(network_and_arm, workdir, common, stdcells, rest_in, rest_out,
                                 conductances, common_mode)
-            second = pool.submit(dac_and_walk, workdir, header, netlist, stdcells)
+            second = pool.submit(dac_and_walk, workdir, header, netlist, stdcells, compare)
             axis_in, tia_q, tia_p, delay_grid, clear_delay, arm = first.result()
             dac, walk_text = second.result()
 
@@ -523,9 +560,16 @@ def main():
 
         # MODEL AGAINST TRANSISTORS
         model = model_delays(workdir, parameters, WALK_LEVELS)
-        transistors = transistor_delays(walk_text, WALK_LEVELS)
+        transistors = transistor_delays(walk_text, WALK_LEVELS) if compare else None
         codes = model_trim(workdir, parameters, TRIM_OFFSETS_MV)
         residuals = trim_residuals(TRIM_OFFSETS_MV, codes, dac, chain["x_trip"])
+
+        # RECORDED RUNS
+        fine = model_delays(workdir, parameters, fine_levels(), workers=4) if arguments.fine else None
+        trimmed = []
+        if arguments.offsets:
+            for offset_mv in read_offsets(arguments.offsets):
+                trimmed.append((offset_mv, model_delays(workdir, parameters, WALK_LEVELS, offset_mv, workers=4)))
     except (BenchError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -533,18 +577,41 @@ def main():
     for level in WALK_LEVELS:
         if model[level] is not None:
             print(f"model_delay_ps_{level} = {model[level]:.2f}")
-        if transistors[level] is not None:
+        if transistors and transistors[level] is not None:
             print(f"transistor_delay_ps_{level} = {transistors[level]:.2f}")
     marked = [model[level] for level in WALK_LEVELS if model[level] is not None]
     print(f"model_unmarked = {len(WALK_LEVELS) - len(marked)}")
     if len(marked) == len(WALK_LEVELS):
         print(f"model_walk_pp_ps = {max(marked) - min(marked):.2f}")
-    try:
-        print(f"walk_error_ps = {walk_error(model, transistors, WALK_LEVELS):.2f}")
-        print(f"delay_error_ps = {max(abs(model[l] - transistors[l]) for l in WALK_LEVELS):.2f}")
-    except BenchError as error:
-        print(f"model: {error}", file=sys.stderr)
+    if transistors:
+        try:
+            print(f"walk_error_ps = {walk_error(model, transistors, WALK_LEVELS):.2f}")
+            print(f"delay_error_ps = {max(abs(model[l] - transistors[l]) for l in WALK_LEVELS):.2f}")
+        except BenchError as error:
+            print(f"model: {error}", file=sys.stderr)
+    for offset, code, residual in zip(TRIM_OFFSETS_MV, codes, residuals):
+        print(f"trim at {offset:+.2f} mV: code {code}, {residual:+.3f} mV left")
     print(f"trim_residual_mv = {max(abs(r) for r in residuals):.4f}")
+
+    if fine:
+        for level, delay in fine.items():
+            print(f"fine_delay_ps_{level} = {delay:.2f}" if delay is not None else f"fine echo {level} unmarked")
+        narrow = [fine[level] for level in fine_levels()[:28]]
+        print(f"fine_unmarked = {sum(delay is None for delay in fine.values())}")
+        if None not in narrow:
+            print(f"fine_walk_pp_ps = {max(narrow) - min(narrow):.2f}")
+        if None not in fine.values():
+            print(f"fine_walk_wide_pp_ps = {max(fine.values()) - min(fine.values()):.2f}")
+    if trimmed:
+        worst, unmarked = 0.0, 0
+        for offset_mv, delays in trimmed:
+            marked = [delay for delay in delays.values() if delay is not None]
+            unmarked += len(delays) - len(marked)
+            walk = max(marked) - min(marked) if marked else float("nan")
+            worst = max(worst, walk)
+            print(f"residual {offset_mv:+.3f} mV: walk {walk:.1f} ps, {len(delays) - len(marked)} unmarked")
+        print(f"trimmed_unmarked = {unmarked}")
+        print(f"trimmed_walk_pp_ps = {worst:.2f}")
     return 0
 
 

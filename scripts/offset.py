@@ -214,6 +214,8 @@ def main():
 
     print(f"picked_code = {picked}")
     print(f"trimmed_mv = {1e3 * abs(trips[picked]):.4f}")
+    # The offset left, with its sign, as the model takes it: the chain trips at minus it.
+    print(f"residual_mv = {-1e3 * trips[picked]:.4f}")
     print(f"untrimmed_mv = {1e3 * abs(trips[UNTRIMMED_CODE]):.4f}")
     return 0
 
