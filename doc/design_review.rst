@@ -34,8 +34,9 @@ lands.
      - serious
      - A fixed half step makes code 10000 exactly zero; step 0.5 mV, range
        about +-8 mV; walk budget redone with 40 ps for residual offset.
-     - ``walk`` at code 10000 at every corner; ``pa_dac`` (zero at 10000).
-       Model run of walk with the worst trimmed residual: pending.
+     - ``walk`` at code 10000 at every corner; ``pa_dac`` (zero at 10000);
+       ``make model-trimmed`` (the model's walk with each of the 30 residuals
+       of the offset bench at ss_cold, a recorded run).
    * - R3
      - The echo was undefined. A 3 ns flat top with a low input Q puts the
        first crossing on the plateau, where the slope collapses and 2 uA jitter
@@ -74,14 +75,17 @@ lands.
        so it is never caught.
      - serious
      - The planted fault is a swapped MSB steering pair instead.
-     - The fault ``dac_msb_swap``, caught by the ``pa_dac`` row at every
+     - The fault ``dac_msb_swap``, caught by the ``pa_dac`` row and by the
+       model's trim (``model_trim``, fault ``dac_msb_swap_model``) at every
        corner in each CI run, and by ``offset_trimmed`` with ``--release``.
    * - R8
      - The code is lost at every reset with no way to reload it, and an
        untrimmed part can hide a 2 uA echo from the arm threshold.
      - serious
      - ``code_in[4:0]`` and ``load`` added.
-     - ``lm_trim`` test bench (load, trim, reset).
+     - ``logic`` (the ``lm_trim`` bench around the model: trims in both
+       signs, load with one edge, trim dropped, reset in a search, unknown
+       outputs), row ``logic_bench``; fault ``trim_sign``.
    * - R9
      - The layout fault "RF drawn short" is caught by LVS, not by the analog
        row.

@@ -17,9 +17,10 @@ BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 RTL = ROOT / "rtl" / "lm_trim.sv"
 
-# Amplitudes of the walk row (2 uA to 2 mA), and offsets across the DAC range in both signs.
+# Amplitudes of the walk row (2 uA to 2 mA), and offsets in both signs across the DAC range at
+# ss_cold, where its step is smallest (-6.6 to +6.2 mV).
 WALK_LEVELS = ["2000n", "6300n", "20000n", "63000n", "200000n", "630000n", "2000000n"]
-TRIM_OFFSETS_MV = [round(-7.6 + 0.8 * k, 2) for k in range(20)]
+TRIM_OFFSETS_MV = [round(-6.0 + 12.0 * k / 19, 3) for k in range(20)]
 
 # GRIDS
 # in is swept finely about its rest level and coarsely to the levels of a 20 mA echo; out is
@@ -385,7 +386,7 @@ def write_parameters(path, scalars, vectors, grids):
 # MODEL RUNS
 
 def icarus(workdir, bench, image_name):
-    image = workdir / image_name
+    image = (workdir / image_name).resolve()
     command = ["iverilog", "-g2012", "-o", str(image), str(MODEL / "lm_rx_model.sv"), str(RTL), str(MODEL / bench)]
     result = subprocess.run(command, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
@@ -402,7 +403,7 @@ def vvp(image, workdir, *arguments):
 
 
 def model_delays(workdir, parameters, levels, offset_mv=0.0, workers=1):
-    image = workdir / "walk.vvp"
+    image = (workdir / "walk.vvp").resolve()
     if not image.is_file():
         icarus(workdir, "lm_rx_walk_tb.sv", image.name)
 
