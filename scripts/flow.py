@@ -139,7 +139,7 @@ def run_flow(work, cores):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="lm_trim through the stock OpenROAD flow")
     default = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow"
     parser.add_argument("--work", default=default, help="the flow's WORK_HOME")
     parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "1")))
