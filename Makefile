@@ -72,3 +72,19 @@ crossed: rtl layout
 
 clean:
 	rm -rf build
+
+# ECHO PAIR
+# The 2 uA echo after a 20 mA echo at each spacing and corner, and after echoes of 2 and 6.3 mA
+# at a few spacings, two runs at a time (recorded, outside CI). Short spacings miss the rows, so
+# a missed row does not stop the target. The shift at each spacing is listed from the run logs,
+# because the run's table leaves a row's figures out once one spacing has no mark.
+PAIR_CORNERS := tt,ss_cold,ss_hot,ff_cold
+PAIR_SPACINGS := 200n,400n,600n,800n,900n,1000n,1100n,1200n,1400n
+PAIR_SMALLER_FIRST := 2m,6.3m
+PAIR_SMALLER_SPACINGS := 200n,400n,600n,800n,1200n
+
+.PHONY: echo-pair
+echo-pair: layout
+	-$(SIGNOFF) sim signoff/linmark.toml echo_pair -j 2 --corner $(PAIR_CORNERS) --at spacing=$(PAIR_SPACINGS) --out build/signoff/echo-pair-20ma
+	-$(SIGNOFF) sim signoff/linmark.toml echo_pair -j 2 --corner $(PAIR_CORNERS) --at first=$(PAIR_SMALLER_FIRST) --at spacing=$(PAIR_SMALLER_SPACINGS) --out build/signoff/echo-pair-smaller
+	grep -E "^(shift_ps|marked) =" build/signoff/echo-pair-*/spec/echo_pair/*/run.log | sort -V
