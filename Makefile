@@ -70,5 +70,9 @@ walk-trimmed: rtl layout
 crossed: rtl layout
 	$(SIGNOFF) sim signoff/crossed/linmark.toml bias_op startup loop clamp tia_settle pa_ac pa_dac comp_tran tcomp_gate function walk --corner $(CROSSED)
 
+.PHONY: trim-noise-check
+trim-noise-check: rtl layout
+	$(SIGNOFF) sim signoff/recorded/linmark.toml trim_noise_check --corner tt --samples 0
+
 clean:
 	rm -rf build

@@ -193,21 +193,30 @@ def environment(name):
     return value
 
 
+def bench_environment():
+    """Header, netlist, run folder and supply that signoff gives a command bench."""
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    workdir = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    return header, netlist, workdir, vdd
+
+
+def dc_search(header, netlist, workdir, vdd):
+    """Trip points of the chain at every code, and the code that lm_trim picks from them."""
+    deck = write_deck(workdir, header, netlist, extra=(("@SWEEP@", SWEEP),))
+    trips = trip_points(read_sweeps(run_sweeps(deck, workdir)), 0.5 * vdd)
+    with open(workdir / "trip_table.txt", "w") as table:
+        table.write("code  trip_mv\n")
+        for code, trip in enumerate(trips):
+            table.write(f"{code:4d}  {1e3 * trip:8.4f}\n")
+    return trips, run_search(trips, workdir)
+
+
 def main():
     try:
-        header = Path(environment("SIGNOFF_HEADER"))
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        workdir = Path(environment("SIGNOFF_DIR"))
-        vdd = float(environment("SIGNOFF_VDD"))
-        workdir.mkdir(parents=True, exist_ok=True)
-
-        deck = write_deck(workdir, header, netlist, extra=(("@SWEEP@", SWEEP),))
-        trips = trip_points(read_sweeps(run_sweeps(deck, workdir)), 0.5 * vdd)
-        with open(workdir / "trip_table.txt", "w") as table:
-            table.write("code  trip_mv\n")
-            for code, trip in enumerate(trips):
-                table.write(f"{code:4d}  {1e3 * trip:8.4f}\n")
-        picked = run_search(trips, workdir)
+        trips, picked = dc_search(*bench_environment())
     except (BenchError, OSError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
