@@ -7,15 +7,16 @@ vdd vdd 0 {vdd}
 vlogic vdd_buf 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 vrst rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
-vtrim trim 0 pwl(0 0 1.5u 0 1.501u {vdd} 2.6u {vdd} 2.601u 0)
+* trim rises 2 us after the reset release, which the release's step at out needs to settle.
+vtrim trim 0 pwl(0 0 3u 0 3.001u {vdd} 4.1u {vdd} 4.101u 0)
 vload load 0 0
 vcode_in code_in 0 0
 
 * APD AND INPUT NETWORK
 * Echoes in falling order, 400 ns apart, each 1 ns rise, 2 ns top, 1 ns fall.
-iapd 0 in pwl(0 0 3u 0 3.001u 2m 3.003u 2m 3.004u 0
-+ 3.4u 0 3.401u 63u 3.403u 63u 3.404u 0
-+ 3.8u 0 3.801u 2u 3.803u 2u 3.804u 0)
+iapd 0 in pwl(0 0 4.5u 0 4.501u 2m 4.503u 2m 4.504u 0
++ 4.9u 0 4.901u 63u 4.903u 63u 4.904u 0
++ 5.3u 0 5.301u 2u 5.303u 2u 5.304u 0)
 capd in 0 1.5p
 lres in nl 250n
 rlres nl ndc 9.1
@@ -42,17 +43,17 @@ set num_threads=1
 save v(stop) v(arm) v(done) v(vdd) v(code4) v(code3) v(code2) v(code1) v(code0)
 * Edges are only counted here, so 200 ps serves as the largest step. Against 20 ps at tt,
 * the trim picked the same code and each mark moved by at most 8 ps.
-tran 20p 4.2u 0 200p
+tran 20p 5.7u 0 200p
 let vhalf = 0.5*v(vdd)[0]
 let code_now = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/v(vdd)
-meas tran code_trim find code_now at=2.9u
-meas tran done_trim find v(done) at=2.9u
+meas tran code_trim find code_now at=4.4u
+meas tran done_trim find v(done) at=4.4u
 
 * EDGES PER ECHO
 * An echo is marked when stop rises once within 10 ns of its onset, and not in the 300 ns
 * before or after. The sentinels stand where a measure finds no edge.
 let marked = 0
-foreach onset 3u 3.4u 3.8u
+foreach onset 4.5u 4.9u 5.3u
   let t_before = -1
   let t_first = -1
   let t_second = -1

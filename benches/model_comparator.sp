@@ -23,11 +23,6 @@ vtrim trim 0 0
 xtcomp vdd 0 inp inn arm trim stop ib lm_tcomp
 xload stop 0 0 vdd vdd stop_buffered sky130_fd_sc_hd__buf_4
 
-* STEP CONTROL
-* Breakpoints every 2 ps from 8 ns on, where the crossing and every edge of stop fall.
-vgrid grid 0 pulse(0 0 8n 1p 1p 0 2p)
-rgrid grid 0 1k
-
 .control
 set num_threads=1
 save v(stop) v(d) v(vdd)
@@ -38,7 +33,7 @@ foreach depth @DEPTHS@
     alterparam depth = $depth
     alterparam slope = $slope
     reset
-    tran 2p 14n 0 20p
+    tran 2p 14n 0 5p
     let half = 0.5*v(vdd)[0]
     let t_stop = -1
     meas tran t_stop when v(stop)=half rise=1

@@ -31,9 +31,3 @@ xtdc stop 0 0 vdd_buf vdd_buf tdc_in sky130_fd_sc_hd__buf_4
 * A DC current drawn from ref moves the lm_pa1 input difference out - ref through the
 * 200 ns low-pass resistor, about 11 mV a 0.1 uA at tt.
 idrive xrx.ref 0 dc 0
-
-* STEP CONTROL
-* The breakpoints of this silent source hold the step at 2 ps from 5 ns on, where every
-* edge of stop falls.
-vgrid grid 0 pulse(0 0 5n 1p 1p 0 2p)
-rgrid grid 0 1k

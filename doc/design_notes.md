@@ -110,7 +110,7 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Vectors lost between analyses.** In ngspice every transient opens a new plot, and `let` vectors of the old plot are no longer found. The `walk` bench keeps its running minimum and maximum in control variables instead.
 - **Figure names with a decimal point.** signoff reads `delay_ps_6.3u` as `delay_ps_6`. The `walk` levels are written in nA so that every name is a plain word.
 - **Loop probe.** The TIA's feedback paths all meet at `in`, so the `loop` bench breaks the loop at the gates of the input devices, not at RF. The clamp gate capacitance then shows up as the feedback capacitance it really is.
-- **Step control in the walk deck.** A 2 ps largest step over 20 ns took 5 CPU minutes a corner. The deck now stops at 9 ns and runs at 10 ps, except from 5 ns on, where the breakpoints of a silent 2 ps pulse source hold the step at 2 ps around every `stop` edge. Against 2 ps throughout, at tt each delay came out 1.3 to 1.7 ps late, and the walk moved by less than 0.5 ps. A 50 ps step before the window put the 2 uA delay 26 ps late, because the ring itself is then integrated coarsely. The deck takes under a minute a corner.
+- **Step control in the walk deck.** A 2 ps largest step over 20 ns took 5 CPU minutes a corner. The deck now stops at 9 ns and runs at a largest step of 10 ps. Against 2 ps throughout, at tt each delay came out 1.3 to 1.7 ps late, and the walk moved by less than 0.5 ps. A silent pulse source with a zero-width top was meant to hold the step at 2 ps around every `stop` edge, but ngspice sets no breakpoints for it (920 time points over 9 ns in a test deck, as at 10 ps), so the figures above are those of the 10 ps step; the source was removed from `walk`, the trimmed walk and the model's comparator deck. One with 0.5 ps edges does set breakpoints, four every 2 ps, and multiplies the steps by 40. A 50 ps step before the window put the 2 uA delay 26 ps late, because the ring itself is then integrated coarsely. The deck takes under a minute a corner.
 - **20 mA unmarked before 9 ns at 1.35 pF.** With the APD capacitance at 1.35 pF (tt, first cut), the 20 mA echo gave no `stop` edge within 7 ns of its onset. It lies outside the 2 uA to 2 mA range, so the walk deck now counts unmarked levels above 2 mA apart and withholds only the wide walk.
 - **function step.** `function` counts edges, so its largest step went from 20 ps to 200 ps: at tt the trim picked the same code (15) and each mark moved by at most 8 ps, and the run fell from about 8 to under 2 CPU minutes.
 - **Trimmed walk needs the same draw twice.** The trim code of a mismatch sample comes from DC sweeps, and the echoes need a transient of the same sample. The two runs include exactly the same netlist, so ngspice draws the same devices, and the echo run checks the level of `stop` at zero input in trim mode against the side of zero on which the sweeps put that code's trip point. The trip is driven by a DC current drawn from `ref` and read as `out - ref`, so the whole receiver, TIA included, is simulated in both runs.
