@@ -69,10 +69,6 @@ wrdata @WORK@/chain_ac.txt first_real first_imag second_real second_imag
 alterparam trim_level = 1
 reset
 
-* TRIP IN TRIM MODE
-* Columns: x and stop, which follows the comparator in trim mode.
-dc vx @TRIP@
-wrdata @WORK@/chain_trip.txt v(stop)
 ac dec 20 1e5 2e10
 let first_real = real(v(p1p) - v(p1n))
 let first_imag = imag(v(p1p) - v(p1n))

@@ -57,7 +57,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vc2 dc = $&level2
   alter vc1 dc = $&level1
   alter vc0 dc = $&level0
-  dc vdiff -16m 16m 0.5m
+  * Both outputs are linear over far more than a 2 mV step, so the crossings are read between
+  * points.
+  dc vdiff -16m 16m 2m
   let first = v(midp) - v(midn)
   let second = v(outp) - v(outn)
   meas dc trip when first=0 cross=1

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from offset import LOG_FAILURES, BenchError, environment, standard_cells  # noqa: E402
+from offset import LOG_FAILURES, BenchError, crossing, environment, standard_cells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -34,7 +34,6 @@ RASTER_SWING = 0.6
 RASTER_STEP = 0.002
 CHAIN_FINE = "-0.04 0.04 1m"
 CHAIN_WIDE = "-0.9 0.9 20m"
-CHAIN_TRIP = "-3m 3m 0.05m"
 DEPTHS = [0.02, 0.05, 0.1, 0.2, 0.5, 1.0]
 SLOPES = [2e8, 5e8, 1e9, 2e9, 5e9, 1e10]
 ARM_DEPTHS = [round(0.015 + 0.001 * k, 3) for k in range(46)] + [0.08, 0.1, 0.3, 1.0]
@@ -290,7 +289,7 @@ def corner_frequency(frequency, response):
     return 1 / (2 * np.pi * f)
 
 
-def chain_tables(workdir, vdd):
+def chain_tables(workdir):
     fine = load(workdir / "chain_fine.txt", 4)
     wide = load(workdir / "chain_wide.txt", 4)
     data = np.vstack([wide[(wide[:, 0] < fine[0, 0]) | (wide[:, 0] > fine[-1, 0])], fine])
@@ -308,15 +307,10 @@ def chain_tables(workdir, vdd):
     narrow_second = narrow[:, 3] + 1j * narrow[:, 4]
     tau_second_trim = corner_frequency(narrow[:, 0], narrow_second / narrow_first)
 
-    # The chain's trip in trim mode, referred to x, as the comparator sees it at lm_pa2's output.
-    trip = load(workdir / "chain_trip.txt", 2)
-    high = trip[:, 1] > 0.5 * vdd
-    flips = np.flatnonzero(high[1:] != high[:-1])
-    if high[0] or not high[-1] or flips.size != 1:
-        raise BenchError("stop does not rise exactly once over the trip sweep")
-    k = flips[0]
-    x_trip = float(np.interp(0.5 * vdd, trip[k:k + 2, 1], trip[k:k + 2, 0]))
-    level = float(np.interp(np.interp(x_trip, first_in, first_out), second_in, second_out))
+    # The chain trips where the lm_pa2 output difference crosses zero. The comparator's own
+    # offset, a few mV there, is under 0.1 mV at the lm_pa1 input and is left out.
+    x_trip = crossing(data[:, 0], data[:, 2], 0.0)
+    level = 0.0
     return dict(first_in=first_in, first_out=first_out, second_in=second_in, second_out=second_out,
                 tau_first=tau_first, tau_second=tau_second, tau_second_trim=tau_second_trim,
                 trip=level, x_trip=x_trip)
@@ -537,9 +531,9 @@ def main():
         rest_in, rest_out = echoed(text, "rest_in"), echoed(text, "rest_out")
         network, conductances = two_port(workdir)
         tokens = dict(common, **{"@STDCELLS@": stdcells, "@REST_OUT@": f"{rest_out:.6f}",
-                                 "@FINE@": CHAIN_FINE, "@WIDE@": CHAIN_WIDE, "@TRIP@": CHAIN_TRIP})
+                                 "@FINE@": CHAIN_FINE, "@WIDE@": CHAIN_WIDE})
         run_deck(fill(BENCHES / "model_chain.sp", workdir, tokens), workdir, "chain written")
-        chain = chain_tables(workdir, vdd)
+        chain = chain_tables(workdir)
         common_mode = float(np.median(load(workdir / "chain_fine.txt", 4)[:, 3]))
         with ThreadPoolExecutor(max_workers=2) as pool:
             first = pool.submit(network_and_arm, workdir, common, stdcells, rest_in, rest_out,

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,10 @@ RECORD = 2 ** 15                # 164 us, 6.1 kHz apart
 RELEASE = 300e-9
 
 CHECK_SEED = 1000
+
+# One DC search serves every seed, and the seeds' transients share the cores.
+SEEDS = range(1, 11)
+WORKERS = 5
 CHECK_LENGTH = 10e-6
 CHECK_SETTLE = 1e-6
 CHECK_STOP = CHECK_SETTLE + CHECK_LENGTH
@@ -141,14 +146,6 @@ def check(workdir, header, netlist):
 
 # RUN
 
-def noise_seed(text):
-    """A seed as signoff passes it, which may be written as a float."""
-    value = float(text)
-    if not value.is_integer() or value < 0:
-        raise BenchError(f"noise seed {text!r} is no whole number")
-    return int(value)
-
-
 def main():
     try:
         header, netlist, workdir, vdd = offset.bench_environment()
@@ -161,29 +158,34 @@ def main():
         if sys.argv[1:]:
             raise BenchError(f"unknown arguments {sys.argv[1:]}")
 
-        seed = noise_seed(offset.environment("SIGNOFF_NOISE_SEED"))
         trips, dc_code = offset.dc_search(header, netlist, workdir, vdd)
         spectrum = size_noise(workdir, header, netlist)
-
         timing = trim_sequence.Timing(ramp=0.0, release=RELEASE)
-        noise = workdir / "noise.inc"
-        write_source(noise, *noise_source(seed, spectrum, timing.stop),
-                     source_comment(spectrum, seed, timing.stop))
-        trace = trim_sequence.run(workdir, header, netlist, vdd, timing, noise)
-        code, clocks, steps = trim_sequence.trim_steps(trace, vdd, timing)
-        distance = trim_sequence.code_error(code, dc_code)
+
+        def trim_with(seed):
+            folder = workdir / f"seed_{seed}"
+            folder.mkdir(exist_ok=True)
+            noise = folder / "noise.inc"
+            write_source(noise, *noise_source(seed, spectrum, timing.stop),
+                         source_comment(spectrum, seed, timing.stop))
+            trace = trim_sequence.run(folder, header, netlist, vdd, timing, noise)
+            return trim_sequence.trim_steps(trace, vdd, timing)
+
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            results = list(pool.map(trim_with, SEEDS))
     except (BenchError, OSError, ValueError) as error:
         print(f"trim_noise: {error}", file=sys.stderr)
         return 1
 
-    print(trim_sequence.describe(steps))
-    print(f"noise_seed = {seed}")
     print(f"comparator_noise_mv = {1e3 * spectrum.output_rms():.4f}")
     print(f"dc_code = {dc_code}")
     print(f"dc_trip_mv = {1e3 * trips[dc_code]:.4f}")
-    print(f"code = {code}")
-    print(f"clocks_to_done = {clocks}")
-    print(f"code_error_steps = {distance}")
+    errors = []
+    for seed, (code, clocks, steps) in zip(SEEDS, results):
+        errors.append(trim_sequence.code_error(code, dc_code))
+        print(f"seed {seed}: code {code}, done at clock {clocks}, {errors[-1]} steps off; {trim_sequence.describe(steps)}")
+    print(f"seeds = {len(SEEDS)}")
+    print(f"code_error_steps = {max(errors)}")
     return 0
 
 

@@ -173,19 +173,6 @@ class Level(unittest.TestCase):
             trim_noise.comparator_rms(time, time, time, 2e-6)
 
 
-class Seed(unittest.TestCase):
-
-    def test_whole_numbers_as_written(self):
-        for text, seed in (("3", 3), ("3.0", 3), ("10.0", 10), ("0", 0)):
-            with self.subTest(text=text):
-                self.assertEqual(trim_noise.noise_seed(text), seed)
-
-    def test_other_text_fails(self):
-        for text in ("3.5", "-1", "three", "", "nan"):
-            with self.subTest(text=text), self.assertRaises((BenchError, ValueError)):
-                trim_noise.noise_seed(text)
-
-
 class Environment(unittest.TestCase):
 
     def test_missing_environment_fails(self):

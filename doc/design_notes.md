@@ -105,6 +105,27 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - With the kick device disconnected, the operating point still finds the live state but the ramp leaves the core dead (nA), so `startup` prints 100. The live-current floor is 5 uA, well under the 14.4 uA of ss_cold.
 - ngspice `.control` cannot read `.param vdd`; benches take the supply from a node (v(vdda)) instead.
 
+## Model
+
+`model/lm_rx_model.sv` is the receiver in real numbers with the macro's ports and `lm_trim` inside. Its input network is the APD capacitance, the 250 nH shunt to the DC block and two nodes of `lm_tia`, `in` and `out`. The currents that `lm_tia` draws from `in` and pushes into `out` are tables over both voltages, the capacitances between them come from the admittances at rest, and a lag of about 26 ps stands for the input device. `ref` is a low-pass of `out` with the share of `out` that it passes at speed. Each post-amplifier is its static transfer with one pole, the comparator a delay against the depth of the lobe before the crossing and the slope through it, and the DAC the offset that pa_dac's deck gives for each code. The model bench runs six decks through the extraction at the corner (`model_tia`, `model_tia_ac`, `model_chain`, `model_comparator`, `model_arm` and `pa_dac`), writes the parameter file and runs the model in Icarus.
+
+- **Static tables miss the clamps at speed.** With the currents of a DC sweep of `in` and `out`, the model crossed zero 166 to 311 ps early for echoes of 200 uA to 2 mA (front end alone, tt). In a DC sweep the clamp gates sit on their diodes, while during an echo they follow `out` through the coupling capacitors: with `out` 0.66 V low the PMOS clamp draws about twice the current of the DC sweep at the same `in`. Fix: a raster of fast ramps of `in` (50 mV/ns) with `out` stepped to each level 20 ns before, whose difference from the DC sweep is added to the table. Its own error near rest (the ramps' charging current, about 10 uA) is taken off as the difference at the level of `out` at rest.
+- **hsa mode slows the DC sweeps.** In ngspice's HSPICE mode, which signoff runs, `pa_dac` inside the model bench took 6 minutes (a gmin stepping at nearly every point) against 10 s without it, and its offsets differ by 0.5 %. The model bench keeps hsa, and `pa_dac` now has `option noopiter`, which gives the same offsets in 60 % of the time.
+- **Slopes at rest.** The tables' slopes at rest are secants over a grid step, and the raster added 40 % to the current that `out` pushes back into `in`. The small echoes then came 45 to 60 ps late. Fix: both tables are shifted so that the model rests where the transistors do, and their slopes there are set to the admittances at 20 to 50 MHz.
+- **Walk against the transistors, three attempts.** All on the extraction at tt, with the transistors' delays from the same netlist (2 uA to 2 mA, seven amplitudes): (1) DC tables with the raster's difference taken at the level of `out` nearest rest, 100 ps of walk error, worst at 630 uA; (2) with the slopes at rest from the admittances and the tables shifted to rest on zero current, 56 ps; (3) with the raster's ramps at 20 mV/ns instead of 50 mV/ns, 55 ps, so the ramps' speed does not limit it. The model then walks 200 ps against the transistors' 197 ps. What is left comes from two sides that partly cancel: the TIA model draws about 9 % more current at `in` than the transistors for echoes of 20 to 63 uA, where `out` moves by 0.1 to 0.2 V and the raster already shows the clamps conducting, so those echoes come 30 ps late; and from `out` to the crossing at the lm_pa2 output the post-amplifiers of the model are 35 to 57 ps slower than the transistors for echoes from 63 uA on, which limit. The row stays in `signoff/pending` with its figure.
+- **Trim range at ss_cold.** The DAC's step is 0.41 mV at ss_cold, so its range is -6.6 to +6.2 mV there against about 8 mV at tt. Offsets of 7.6 mV that the model's trim was first given left 1.44 mV at ss_cold (codes 0 and 31). The model's trim now takes 20 offsets from -6 to +6 mV, within the range at every corner; the untrimmed offset of the 30 samples reaches 4.55 mV.
+- **Fine walk.** `make model-fine` (model only, 37 amplitudes from 2 uA to 20 mA) gave a walk of 212, 180, 190 and 228 ps from 2 uA to 2 mA at tt, ss_cold, ss_hot and ff_cold, against 200, 149, 168 and 199 ps at the seven amplitudes of the walk bench, because the delay peaks between them near 20 uA and 260 uA. Up to 20 mA it walks 2.2 to 2.7 ns, as the transistors do.
+- **Icarus.** `case` on a string compares wrongly inside loops (`%cmp/u` width errors), subroutines take no unpacked arrays, and functions cannot call tasks, so the model reads its file with `if` chains into module arrays. A fine step during reset made the trim bench take minutes; the network is held at rest while `settle` is high.
+
+## Trim procedure benches
+
+`power_up` starts the whole receiver with the DC block at 0 V, ramps `vdd` in 10 us, holds `rst_n` low for 150 us, trims with `lm_trim` in d_cosim and then marks a 2 uA echo; `trim_noise` trims at tt with seeded noise at `in`. Both compare the code with the DC search of the offset bench at the same corner.
+
+- **Step at the reset release.** While `settle` is high, `in` is left a few mV off its rest level and `out` is held equal to `in`. At the release `out` jumps by the TIA's gain times that error (-87 to +35 mV over the corners) and `ref` takes about 250 ns to follow. A trim 0.5 us after the release, as `function` had it, was one step off at tt and ss_cold (`out - ref` was -1.0 and +1.6 mV at the MSB decision). Fix: the datasheet asks for 2 us between the release and `trim`, and `function` now trims 2 us after its release. `power_up` then picks the DC search's code at every corner, and `out - ref` is at most 0.03 mV at the trim request.
+- **Reset from time zero in d_cosim.** With `rst_n` low from the start, Icarus never saw a falling edge, the code stayed unknown, the bridges gave 00000 and the transient crawled at ss_cold. The bench starts `rst_n` high and drops it at 100 ns; at 1 ns d_cosim reported a time reversal at ss_hot and ff_cold.
+- **Trim noise.** The seeded source has the input-referred spectrum of a trim-mode `.noise` run from 10 kHz to 50 MHz, as a PWL with points 5 ns apart (a 1 ns PWL cost 216 s a transient, because ngspice cuts its step at every breakpoint). It gives 7.6 mV rms at the comparator input (7.597 against 7.599 mV predicted, `make trim-noise-check`), about one trim step at the `lm_pa1` input, nine tenths of it between 0.3 and 10 MHz. Ten seeds at tt land on codes 14 to 16 against 15 from the DC search, whose trip at code 16 is only 2.4 uV below zero.
+- **DAC step in trim mode.** The MSB step of the code (16 to 8 or 24) moves `out - ref` by 0.10 to 0.17 mV through the TIA, and about a quarter step is still there at the next decision.
+
 ## Benches
 
 - **Vectors lost between analyses.** In ngspice every transient opens a new plot, and `let` vectors of the old plot are no longer found. The `walk` bench keeps its running minimum and maximum in control variables instead.
