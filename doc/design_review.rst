@@ -60,7 +60,9 @@ lands.
      - serious
      - A capacitor switched onto the ``lm_pa2`` outputs in trim mode narrows
        the chain to about 15 MHz.
-     - ``pa_ac`` (trim bandwidth). Trim transient with seeded noise: pending.
+     - ``pa_ac`` (trim bandwidth); ``trim_noise`` (ten trims at tt with
+       seeded noise of the trim-mode spectrum at ``in``, each within one step
+       of the DC search's code).
    * - R6
      - A 100 nF DC block settles through the TIA in 31 to 46 us, and an
        echo's charge on it still reaches the next echo through a 1 us
@@ -69,7 +71,10 @@ lands.
      - serious
      - 1 uF DC block, 200 ns ``ref``, a switch across RF while ``rst_n`` is
        low, and ``function`` echoes in falling order.
-     - ``function`` (2 mA, 63 uA, 2 uA in that order). Power-up bench: pending.
+     - ``function`` (2 mA, 63 uA, 2 uA in that order); ``power_up`` (trim
+       after a power-up from a discharged DC block, at every corner);
+       ``echo_pair`` (a 2 uA echo 1.2 us after a 20 mA echo, at every
+       corner).
    * - R7
      - The planted fault "MSB array halved" still converges within one step,
        so it is never caught.
@@ -182,8 +187,10 @@ second cut. The findings and what covers them:
      - serious
      - ``lm_tia`` sources a charging current while ``settle`` is high,
        stopped as ``in`` reaches the replica level.
-     - ``tia_settle`` at every corner. The whole-receiver power-up bench:
-       pending.
+     - ``tia_settle`` at every corner; ``power_up`` at every corner (the
+       whole receiver from a discharged DC block, 150 us of reset, trim 2 us
+       after the release: the DC search's code at each corner, 2 uA echo
+       marked).
    * - T4
      - An AC reading of the TIA input capacitance cannot catch a 100 fF
        strap, because the closed loop makes the input look inductive.
@@ -218,7 +225,9 @@ second cut. The findings and what covers them:
        through RL and the single-ended ``ref``.
      - serious
      - Reported, with a supply-noise requirement in the datasheet.
-     - ``psrr``: pending.
+     - ``psrr`` at every corner (at most 23.5 dB from 1 to 300 MHz, against
+       a project limit of 24 dB); the datasheet asks for ripple below
+       0.5 mV peak in that band.
 
 
 Found at the crossed corners
@@ -258,7 +267,8 @@ only the specification, the plan and the changed block (C3).
        threshold.
      - ``function`` at every corner (2 mA, 63 uA, 2 uA, 400 ns apart),
        ``make crossed``. The baseline's effect on the timing of the next
-       echo: ``echo_pair``, pending.
+       echo: ``echo_pair`` at every corner (the datasheet's minimum echo
+       separation of 1.2 us).
    * - C3
      - Review of the coupled input (``lm_arm`` alone): mismatch spread the
        threshold over 21.5 to 38 mV at ss_cold, 7 of 30 samples below 6

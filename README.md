@@ -16,7 +16,7 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 
 ## Results
 
-Second cut. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit d258de6 with an empty HOME, which ended green in 1663 s (27.7 minutes) on 8 cores; the receiver's `signoff run` ended `SIGNOFF OPEN` with only the rows of `signoff/pending` open, and both drawn blocks `SIGNOFF PASS`.
+Second cut, with the model, the trim logic's bench and flow, and the integrator's benches. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit 77fcf60 with an empty HOME (run A of the datasheet). The receiver's `signoff run` there ended `SIGNOFF OPEN` on its rows with only `model_walk` open, and both drawn blocks `SIGNOFF PASS`; the run ended red on the planted fault `dac_msb_swap_model`, whose bench stopped on the faulty DAC instead of giving a figure, and the next commit fixes that. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -30,8 +30,9 @@ Second cut. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extr
 | Supply current, idle | at most 17.6 mA | 6.73 mA | | | | `supply` |
 | Bias error 2 us after a 10 us ramp | at most 2 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | `startup` |
 | TIA phase margin, 1.5 pF at the input | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | `loop` |
-| Model against transistors, walk | at most 40 ps | not built | | | | `model` |
-| Trim logic bench, flow violations and slack | 0, 0, 0 ns | not built | | | | `logic`, `flow` |
+| Model against transistors, walk | at most 40 ps | 56 ps | | | | `model` (missed, pending with three attempts) |
+| Trim logic bench failures | 0 | 0 of 167 checks | | | | `logic` |
+| Routed trim logic: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | `flow` |
 
 Rows of our own, for what the locked rows cannot see, from the same run except where the bench column names a recorded run (`signoff sim` of the same design on the extraction).
 
@@ -45,6 +46,11 @@ Rows of our own, for what the locked rows cannot see, from the same run except w
 | Smallest DAC step (monotonic) | at least 0.2 mV | 0.50 mV | 0.41 mV | 0.54 mV | 0.46 mV | `pa_dac` |
 | Late or double marks, arm lead stepped from -0.8 to +0.5 ns | 0 | 0 of 28 echoes | 0 of 29 echoes | | | `late_arm` (`arm` rises at the first crossing for echoes of 0.85 and 0.74 uA) |
 | Late or double marks, `lm_tcomp` alone | 0 | 0 | 0 | | | `tcomp_gate` |
+| Model's trim of 20 offsets from -6 to +6 mV, worst offset left | at most 1.5 mV | 0.49 mV | 0.39 mV | 0.53 mV | 0.45 mV | `model` |
+| Gain from `vdd` to the comparator input, 1 to 300 MHz | at most 24 dB | 23.5 dB | 23.2 dB | 22.9 dB | 23.4 dB | `psrr` |
+| Shift of a 2 uA echo 1.2 us after a 20 mA echo, and marked | at most 50 ps, 1 | 9 ps, 1 | 43 ps, 1 | 22 ps, 1 | 2 ps, 1 | `echo_pair` |
+| Trim code after power-up from a discharged DC block, against the DC search; echo marked | within 1 step, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `power_up` |
+| Trim code with seeded noise at `in`, worst of 10 seeds | within 1 step | 1 | | | | `trim_noise` |
 
 The schematic of the second cut alone misses the walk row at ss_cold. `signoff sim` runs of the schematics (before the `lm_tcomp` gate change and the `lm_arm` changes, neither of which moves a walk delay by more than 4 ps) gave a walk of 219, 268, 212 and 232 ps, noise of 95, 88, 108 and 92 nA, jitter of 50, 45, 56 and 50 ps and a phase margin of 132, 131, 131 and 135 deg at tt, ss_cold, ss_hot and ff_cold. The extracted capacitance at the clamps' source nodes and gates in the drawn `lm_tia` brings the walk at ss_cold to 198 ps (design notes, lm_tia).
 
@@ -84,7 +90,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | `bias_startup_open` | the drain of the `lm_bias` start-up device on a net of its own | `bias_settling` (100 % at every corner) |
 | `dac_msb_swap` | the MSB steering pair of the trim DAC driven the wrong way round, in the schematic and in the layout script | `pa_dac` at every corner; `offset_trimmed` in `signoff run --release` only (over an hour) |
-| `trim_sign` | `lm_trim` keeps a trial bit on the wrong sign of `stop` | the `lm_trim` test bench |
+| `trim_sign` | `lm_trim` keeps a trial bit on the wrong sign of `stop` | `logic_bench` (the `lm_trim` bench around the model) |
+| `dac_msb_swap_model` | the same DAC slip, aimed at the model | `model_trim` at every corner (the model's trim over the faulty DAC curve) |
 | `in_strap` | `in` of `lm_tia` routed through a 160 by 18 um met4 strap, which LVS cannot see | `in_wiring` of `signoff/lm_tia.toml` (174 fF against at most 100 fF) |
 
 ## Commands
@@ -97,13 +104,20 @@ make test        # builds everything, runs the tests and signoff on every config
 make walk-cap    # walk at ss_cold with the APD capacitance at 1.35 and 1.65 pF (recorded, outside CI)
 make walk-trimmed # walk after trim in 8 mismatch samples at ss_cold (recorded, outside CI)
 make crossed     # each block's shortest bench at the crossed corners of signoff/crossed/ (recorded, outside CI)
+make logic       # the lm_trim bench around the model in Icarus
+make flow        # the stock OpenROAD flow on lm_trim into build/flow
+make model-fine  # the model's walk in fine steps from 2 uA to 20 mA at every corner (recorded, outside CI)
+make model-trimmed # the model's walk with the 30 trimmed residuals of the offset bench (recorded, outside CI)
+make echo-pair   # the spacing sweep behind the minimum echo separation (recorded, outside CI)
+make trim-noise-check # the seeded noise source of trim_noise against its .noise figure (recorded)
+python3 scripts/datasheet_plots.py build/signoff/linmark doc   # the datasheet's plots (needs matplotlib)
 ```
 
 `.ci/run` installs what the tests use and calls `make test`.
 
 ## Tools
 
-- ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Yosys, Python 3 with NumPy and pytest.
+- ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with NumPy and pytest (matplotlib for the datasheet's plots only).
 - Magic with the kit's device generators, Netgen and KLayout, for the drawn blocks.
 - The SKY130 PDK under `$PDK_ROOT` (`sky130_fd_pr` devices and `sky130_fd_sc_hd` cells).
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -114,9 +128,11 @@ make crossed     # each block's shortest bench at the crossed corners of signoff
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `lm_bias`, `lm_tia`, `lm_pa1` (with its trim DAC), `lm_pa2`, `lm_arm`, `lm_tcomp`, and the top level `lm_rx` |
 | `rtl/lm_trim.sv` | the offset-trim SAR |
+| `model/` | the real-number model `lm_rx_model.sv` and its walk and trim benches |
+| `flow/` | the stock OpenROAD flow's configuration, SDC and hooks for `lm_trim` |
 | `layout/` | one Magic script a drawn block (`lm_tia.tcl`, `lm_pa1.tcl`) and `png.py` for the pictures |
 | `benches/` | ngspice decks, one a bench, and the shared trip sweep |
-| `scripts/` | the command benches: `loop.py` (Tian's loop probe), `offset.py` with its Icarus search harness, `walk_trimmed.py`, `late_arm.py` and `in_wiring.py` |
+| `scripts/` | the command benches: `loop.py` (Tian's loop probe), `offset.py` with its Icarus search harness, `walk_trimmed.py`, `late_arm.py`, `in_wiring.py`, `model.py`, `logic.py`, `flow.py`, `power_up.py` and `trim_noise.py` (with `trim_sequence.py`), and `datasheet_plots.py` |
 | `signoff/` | the receiver's configuration, those of the drawn blocks, the locked limits, the pending list, and the crossed corners in `signoff/crossed/` |
 | `tests/` | unit tests of the scripts, the `lm_trim` test bench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet, the design review table, the design notes and the plots |

@@ -48,7 +48,47 @@ Every figure below was simulated with the echo shape of this table, the input ne
 
 ## Electrical characteristics
 
-@@ELECTRICAL@@
+Figures are from one `.ci/run` on a clean clone of commit 77fcf60 (run A below), with `lm_tia` and `lm_pa1` drawn and extracted (capacitance only) and `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with resistors and capacitors high at ss and low at ff, at trim code 10000 unless the row trims. Source: E for that netlist, M for the real-number model, L for the trim logic. The limit column is the specification's, or the project's own target where marked †.
+
+| Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| Echoes of 2 mA, 63 uA and 2 uA marked once each after a trim | 3 | 3 | 3 | 3 | 3 | E |
+| Walk of `stop`, 2 uA to 2 mA | at most 250 ps | 197 ps | 198 ps | 210 ps | 186 ps | E |
+| Walk of `stop`, 2 uA to 20 mA (stretch, missed) | at most 250 ps | 2234 ps | | | | E |
+| Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps † | 193, 205 ps | | | | E |
+| Delay of `stop` after echo onset, 2 uA and 2 mA | | 4.92, 4.76 ns | 5.47, 5.40 ns | 5.47, 5.26 ns | 4.53, 4.45 ns | E |
+| Noise at the comparator input over the peak transimpedance, 10 MHz to 1 GHz | at most 150 nA | 98 nA | 92 nA | 113 nA | 92 nA | E |
+| Jitter of `stop` at 2 uA | at most 200 ps | 49 ps | 45 ps | 56 ps | 48 ps | E |
+| Offset after trim at the `lm_pa1` input, worst of 30 mismatch samples | at most 1.5 mV | | 0.58 mV | | | E |
+| Offset before trim, worst of 30 mismatch samples | | | 4.55 mV | | | E |
+| DAC step (smallest of 31) | at least 0.2 mV † | 0.50 mV | 0.41 mV | 0.54 mV | 0.46 mV | E |
+| DAC range at the `lm_pa1` input | | -7.99 to +7.49 mV | -6.60 to +6.19 mV | -8.63 to +8.09 mV | -7.42 to +6.96 mV | E |
+| Trim code after a power-up from a discharged DC block, against the DC search | within 1 step † | 0 | 0 | 0 | 0 | E |
+| Trim code with noise at `in`, 10 seeds, against the DC search | within 1 step † | 1 | | | | E |
+| Supply current, idle | at most 17.6 mA | 6.73 mA | | | | E |
+| Bias error 2 us after a 10 us supply ramp | at most 2 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | E |
+| TIA phase margin, 1.5 pF at `in` | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | E |
+| Reset time, DC block from 0 V to within 5 mV of rest | at most 150 us † | 79 us | 118 us | 95 us | 61 us | E |
+| Clamp current at rest, PMOS and NMOS | at most 0.4 uA † | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | E |
+| Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm † | 447, 273 Ohm | 351, 329 Ohm | 529, 479 Ohm | 360, 183 Ohm | E |
+| Gain from `vdd` to the comparator input, worst of 1 to 300 MHz | at most 24 dB † | 23.5 dB | 23.2 dB | 22.9 dB | 23.4 dB | E |
+| Shift of a 2 uA echo 1.2 us after a 20 mA echo | at most 50 ps † | 9 ps | 43 ps | 22 ps | 2 ps | E |
+| Late or double marks with `arm` stepped across the crossing | 0 † | 0 | 0 | | | E |
+| Model against transistors, walk over 2 uA to 2 mA (missed) | at most 40 ps | 56 ps | | | | M, E |
+| Model's walk, 2 uA to 2 mA | | 199 ps | 149 ps | 168 ps | 200 ps | M |
+| Model's trim of 20 offsets from -6 to +6 mV, worst offset left | at most 1.5 mV † | 0.49 mV | 0.39 mV | 0.53 mV | 0.45 mV | M |
+| Trim logic bench around the model | 0 failures | 0 of 167 checks | | | | L |
+| Trim logic, routed in sky130hd at 10 MHz: violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | L |
+
+The walk up to 20 mA is a stretch goal and is missed: at tt the 20 mA echo is marked about 2 ns late, after its clipped first lobe, at ff_cold 2 ns late as well, and at ss_cold and ss_hot (and at tt with 1.65 pF) it gives no `stop` within 7 ns of its onset, the end of the walk bench's window. Echoes from 2 uA to 6.3 mA are marked at every corner. The model's agreement with the transistors misses its 40 ps and is listed with three recorded attempts in the design notes. Only `SIGNOFF PASS` is signed off, and the receiver's configuration ends in `SIGNOFF OPEN` with these rows open.
+
+| Block | Area | Row | Figure |
+|---|---|---|---|
+| `lm_tia` (drawn) | 51,361 um2 | wiring capacitance on `in`, at most 100 fF | 73.9 fF |
+| `lm_pa1` (drawn) | 6,793 um2 | gain, 11 to 15 dB | 12.0, 13.8, 12.2, 11.5 dB |
+| `lm_trim` (routed by the stock flow) | 890.85 um2 of cells in a 60 by 60 um block | | 112 cells |
+
+Run A: `.ci/run` on a clean clone of commit 77fcf60 with an empty HOME, 2920 s on 8 cores shared with one other job of two simulations. It ended red on one planted fault (`dac_msb_swap_model`: the model bench stopped on the faulty DAC instead of giving a figure), which the next commit fixes; every row above comes from its receiver run.
 
 ## Production trim and load
 
@@ -68,21 +108,30 @@ The chain's offset is trimmed once, on the tester, with `in` quiet. The system s
 | `load` high over rising edges of `clk` | 1 (more are allowed) |
 | Load to the first echo | at least 200 ns |
 
-@@TRIM_FIGURES@@
+In run A `power_up` (10 us ramp from a discharged DC block, 150 us of reset, the trim 2 us after the release, then a 2 uA echo) picked the code of the DC search at every corner (15, 16, 16 and 15), with `done` at the eighth edge and the echo marked. With seeded noise at `in` of the trim-mode spectrum (7.6 mV rms at the comparator input, about one step at the `lm_pa1` input), ten trims at tt ended on codes 14 to 16 against 15 from the DC search, whose trip at 16 lies only 2.4 uV below zero. The trimmed offset of 30 mismatch samples at ss_cold was at most 0.58 mV.
 
 ## Echo separation
 
-@@ECHO_PAIR@@
+Echoes must be at least 1.2 us apart for the second to be marked at its own delay when the first is clipped. A 20 mA echo drives `out` to its limits for several ns and moves `ref`, the 200 ns low-pass that `lm_pa1` takes as its reference, and the baseline that this leaves at the comparator decays over about 1 us. At 1.2 us a 2 uA echo after a 20 mA echo was marked once, 9, 43, 22 and 2 ps from its delay alone (tt, ss_cold, ss_hot, ff_cold, run A). Closer echoes are still marked once each, but the second moves by more than 50 ps; the spacing sweep is `make echo-pair` (recorded, outside CI).
 
 ## Supply noise
 
-@@PSRR@@
+`out` rides on `vdd` through the TIA's load and `ref` is a 200 ns low-pass of it, so ripple on `vdd` reaches the comparator input amplified, by at most 23.5 dB (15 times) from 1 to 300 MHz, worst near 146 MHz (run A, every corner). The arm threshold is about 32 mV of echo lobe at the comparator input at ss_cold (38 mV at tt), and a 2 uA echo crosses zero there at about 1.1 V/ns. Supply ripple from 1 to 300 MHz must therefore stay below 0.5 mV peak: 7.5 mV at the comparator input, a quarter of the arm threshold, which moves a 2 uA mark by about 7 ps. Below 1 MHz the gain falls (2.6 to 9.6 dB at 100 kHz).
 
 ## Real-number model
 
 `model/lm_rx_model.sv` models the macro in SystemVerilog reals, with its ports and the echo current as a `real` input in amperes, and holds `rtl/lm_trim.sv`. It reads its parameters at time zero from the file named by `+lm_rx_params=`, which the model bench writes for each corner (`lm_rx_model.txt` in its run folder) from block simulations of the same netlist. `+lm_rx_offset_mv=` sets the chain's offset at the `lm_pa1` input. The input network (APD capacitance, inductor, DC block) is a module parameter set to the operating conditions above. The model steps at 1 ps while an echo rings and at 1 ns at rest.
 
-@@MODEL@@
+The model bench (`scripts/model.py`) simulates six decks through the same netlist at each corner: the currents of `lm_tia` over `in` and `out` at DC and, for the clamps, at speed; its admittances at rest (capacitances, the input device's lag, the `ref` low-pass); the static transfer and poles of `lm_pa1` and `lm_pa2` in normal and trim mode; the comparator's delay against the depth and slope of the lobe; `lm_arm`'s threshold, delay, width and input coupling; and `pa_dac`'s DAC curve. No parameter is typed into the model. At tt it also runs the transistors' walk and compares.
+
+| Figure (run A) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Model's walk, 2 uA to 2 mA, seven amplitudes | 199 ps | 149 ps | 168 ps | 200 ps |
+| Largest difference of walk from the transistors | 56 ps | | | |
+| Largest difference of delay from the transistors | 84 ps | | | |
+| Model's walk, 2 uA to 2 mA, 28 amplitudes (`make model-fine`, a recorded run at commit 0a965b8) | 212 ps | 180 ps | 190 ps | 228 ps |
+
+The model's delay is 30 to 90 ps later than the transistors' at tt, and its walk within 56 ps. It serves for system simulation, the trim procedure and sweeps too long for transistors, not for the last tens of ps of walk.
 
 ## Plots
 
