@@ -227,7 +227,7 @@ second cut. The findings and what covers them:
      - Reported, with a supply-noise requirement in the datasheet.
      - ``psrr`` at every corner (at most 23.5 dB from 1 to 300 MHz, against
        a project limit of 24 dB); the datasheet asks for ripple below
-       0.5 mV peak in that band.
+       0.2 mV peak in that band.
 
 
 Found at the crossed corners

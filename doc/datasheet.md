@@ -112,11 +112,11 @@ In run A `power_up` (10 us ramp from a discharged DC block, 150 us of reset, the
 
 ## Echo separation
 
-Echoes must be at least 1.2 us apart for the second to be marked at its own delay when the first is clipped. A 20 mA echo drives `out` to its limits for several ns and moves `ref`, the 200 ns low-pass that `lm_pa1` takes as its reference, and the baseline that this leaves at the comparator decays over about 1 us. At 1.2 us a 2 uA echo after a 20 mA echo was marked once, 9, 43, 22 and 2 ps from its delay alone (tt, ss_cold, ss_hot, ff_cold, run A). Closer echoes are still marked once each, but the second moves by more than 50 ps; the spacing sweep is `make echo-pair` (recorded, outside CI).
+Echoes must be at least 1.2 us apart for the second to be marked within 50 ps of its own delay when the first is clipped. A 20 mA echo holds `out` near its lower limit for about 8 ns, `ref`, the 200 ns low-pass that `lm_pa1` takes as its reference, integrates that excursion, and the baseline left in `out - ref` (about 235 mV at the comparator input 20 ns after the echo at tt) decays with 215 to 270 ns. Each mV of baseline at the comparator input moves a 2 uA mark by about 10 ps, and within 200 to 400 ns of a 20 mA echo the baseline exceeds the 2 uA lobe and the echo is not marked. At 1.2 us a 2 uA echo after a 20 mA echo was marked once, 9, 43, 22 and 2 ps early at tt, ss_cold, ss_hot and ff_cold (run A). The least spacing within 50 ps was 900, 1200, 1000 and 400 ns for a 20 mA first echo; at ff_cold a 6.3 mA echo is the worst first echo (53 ps at 800 ns), and every first echo tried (2, 6.3 and 20 mA) holds within 43 ps at 1.2 us at every corner (`make echo-pair`, recorded at commit cbee943 on the same design). At ss_cold 1.2 us holds by only 7.5 ps, and 1.5 us leaves about 35 ps of margin.
 
 ## Supply noise
 
-`out` rides on `vdd` through the TIA's load and `ref` is a 200 ns low-pass of it, so ripple on `vdd` reaches the comparator input amplified, by at most 23.5 dB (15 times) from 1 to 300 MHz, worst near 146 MHz (run A, every corner). The arm threshold is about 32 mV of echo lobe at the comparator input at ss_cold (38 mV at tt), and a 2 uA echo crosses zero there at about 1.1 V/ns. Supply ripple from 1 to 300 MHz must therefore stay below 0.5 mV peak: 7.5 mV at the comparator input, a quarter of the arm threshold, which moves a 2 uA mark by about 7 ps. Below 1 MHz the gain falls (2.6 to 9.6 dB at 100 kHz).
+`out` rides on `vdd` through the TIA's load and `ref` is a 200 ns low-pass of it, so ripple on `vdd` reaches the comparator input amplified, by at most 23.5 dB (15 times) from 1 to 300 MHz, worst near 146 MHz (run A, every corner; 2.6 to 9.6 dB at 100 kHz). Ripple on `vdd` from 1 to 300 MHz must stay below 0.2 mV peak. It then arrives at the comparator input as at most 3.2 mV, which moves the mark of a 2 uA echo by at most 35 ps (the echo crosses zero there at 91 to 102 mV/ns) and is a tenth of the lowest arm threshold (about 32 mV of echo lobe at ss_cold). The noise at the comparator input is 4.4 to 5.1 mV rms.
 
 ## Real-number model
 

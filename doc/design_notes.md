@@ -126,6 +126,13 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Trim noise.** The seeded source has the input-referred spectrum of a trim-mode `.noise` run from 10 kHz to 50 MHz, as a PWL with points 5 ns apart (a 1 ns PWL cost 216 s a transient, because ngspice cuts its step at every breakpoint). It gives 7.6 mV rms at the comparator input (7.597 against 7.599 mV predicted, `make trim-noise-check`), about one trim step at the `lm_pa1` input, nine tenths of it between 0.3 and 10 MHz. Ten seeds at tt land on codes 14 to 16 against 15 from the DC search, whose trip at code 16 is only 2.4 uV below zero.
 - **DAC step in trim mode.** The MSB step of the code (16 to 8 or 24) moves `out - ref` by 0.10 to 0.17 mV through the TIA, and about a quarter step is still there at the next decision.
 
+## Echo pairs and supply rejection
+
+- **Baseline after a clipped echo sets the echo separation.** A 20 mA echo holds `out` near 0.15 V for about 8 ns at tt, and `ref`, the 200 ns low-pass of `out`, integrates that and falls. `out - ref` is left at +18 mV 20 ns after the echo (about 235 mV at the comparator input), decaying with about 215 ns at tt and 270 ns at the ss corners. The step of the DC block (1.1 mV at `out`) is the smaller part, so the plan's 0.2 mV at 400 ns after a 20 mA echo missed this term (42 mV at the comparator input at tt). Each mV there moves a 2 uA mark by about 10 ps, and within 200 to 400 ns the baseline is larger than the 2 uA lobe and the echo gets no mark. Its sign depends on corner and amplitude (2 mA leaves a negative baseline at tt, a positive one at the ss corners). The datasheet asks for 1.2 us between echoes (ss_cold holds there by 7.5 ps). Holding `ref` while `arm` is high would keep it from integrating the clipped excursion; not tried.
+- **`arm` long after clipped echoes at ff_cold.** `arm` stays high 124 ns after a 2 mA echo and 136 ns after 6.3 mA at ff_cold, past the 30 to 60 ns plan, and falls at 45 to 71 ns elsewhere.
+- **Measure precision.** A `meas ... when` result keeps seven digits, 1 ps at 1.2 us. `echo_pair` takes its delays as `trig at=onset targ ...`. A run at 10 ps throughout (tt, 800 ns) gave a shift of 67.4 ps against 65.3 ps from the deck, at 980 against 150 CPU s.
+- **Supply rejection.** The gain from `vdd` to the comparator input is 18 to 21 dB from 1 to 10 MHz and at most 23.5 dB near 146 MHz. An AC reading was checked once against a transient at tt with a 2 mV sine on `vdd`: 21.02 dB at 10 MHz and 23.47 dB at 150 MHz. The `psrr` row holds 24 dB, on which the datasheet's 0.2 mV ripple limit rests.
+
 ## Benches
 
 - **Vectors lost between analyses.** In ngspice every transient opens a new plot, and `let` vectors of the old plot are no longer found. The `walk` bench keeps its running minimum and maximum in control variables instead.
