@@ -16,7 +16,7 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 
 ## Results
 
-Second cut, with the model, the trim logic's bench and flow, and the integrator's benches. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit 77fcf60 with an empty HOME (run A of the datasheet). The receiver's `signoff run` there ended `SIGNOFF OPEN` on its rows with only `model_walk` open, and both drawn blocks `SIGNOFF PASS`; the run ended red on the planted fault `dac_msb_swap_model`, whose bench stopped on the faulty DAC instead of giving a figure, and the next commit fixes that. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots.
+Second cut, with the model, the trim logic's bench and flow, and the integrator's benches. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit a1a9785 with an empty HOME (run B of the datasheet), green in 3435 s on 8 cores. The receiver's `signoff run` ended `SIGNOFF OPEN` with only `model_walk` open and its four planted faults caught, and both drawn blocks `SIGNOFF PASS`. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Second cut, with the model, the trim logic's bench and flow, and the integrator'
 | Supply current, idle | at most 17.6 mA | 6.73 mA | | | | `supply` |
 | Bias error 2 us after a 10 us ramp | at most 2 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | `startup` |
 | TIA phase margin, 1.5 pF at the input | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | `loop` |
-| Model against transistors, walk | at most 40 ps | 56 ps | | | | `model` (missed, pending with three attempts) |
+| Model against transistors, walk | at most 40 ps | 52 ps | | | | `model` (missed, pending with three attempts) |
 | Trim logic bench failures | 0 | 0 of 167 checks | | | | `logic` |
 | Routed trim logic: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | `flow` |
 
@@ -46,7 +46,7 @@ Rows of our own, for what the locked rows cannot see, from the same run except w
 | Smallest DAC step (monotonic) | at least 0.2 mV | 0.50 mV | 0.41 mV | 0.54 mV | 0.46 mV | `pa_dac` |
 | Late or double marks, arm lead stepped from -0.8 to +0.5 ns | 0 | 0 of 28 echoes | 0 of 29 echoes | | | `late_arm` (`arm` rises at the first crossing for echoes of 0.85 and 0.74 uA) |
 | Late or double marks, `lm_tcomp` alone | 0 | 0 | 0 | | | `tcomp_gate` |
-| Model's trim of 20 offsets from -6 to +6 mV, worst offset left | at most 1.5 mV | 0.49 mV | 0.39 mV | 0.53 mV | 0.45 mV | `model` |
+| Model's trim of 20 offsets from -6 to +6 mV, worst offset left | at most 1.5 mV | 0.49 mV | 0.41 mV | 0.52 mV | 0.44 mV | `model` |
 | Gain from `vdd` to the comparator input, 1 to 300 MHz | at most 24 dB | 23.5 dB | 23.2 dB | 22.9 dB | 23.4 dB | `psrr` |
 | Shift of a 2 uA echo 1.2 us after a 20 mA echo, and marked | at most 50 ps, 1 | 9 ps, 1 | 43 ps, 1 | 22 ps, 1 | 2 ps, 1 | `echo_pair` |
 | Trim code after power-up from a discharged DC block, against the DC search; echo marked | within 1 step, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `power_up` |

@@ -48,7 +48,7 @@ Every figure below was simulated with the echo shape of this table, the input ne
 
 ## Electrical characteristics
 
-Figures are from one `.ci/run` on a clean clone of commit 77fcf60 (run A below), with `lm_tia` and `lm_pa1` drawn and extracted (capacitance only) and `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with resistors and capacitors high at ss and low at ff, at trim code 10000 unless the row trims. Source: E for that netlist, M for the real-number model, L for the trim logic. The limit column is the specification's, or the project's own target where marked †.
+Figures are from one `.ci/run` on a clean clone of commit a1a9785 (run B below), with `lm_tia` and `lm_pa1` drawn and extracted (capacitance only) and `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with resistors and capacitors high at ss and low at ff, at trim code 10000 unless the row trims. Source: E for that netlist, M for the real-number model, L for the trim logic. The limit column is the specification's, or the project's own target where marked †.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -74,9 +74,9 @@ Figures are from one `.ci/run` on a clean clone of commit 77fcf60 (run A below),
 | Gain from `vdd` to the comparator input, worst of 1 to 300 MHz | at most 24 dB † | 23.5 dB | 23.2 dB | 22.9 dB | 23.4 dB | E |
 | Shift of a 2 uA echo 1.2 us after a 20 mA echo | at most 50 ps † | 9 ps | 43 ps | 22 ps | 2 ps | E |
 | Late or double marks with `arm` stepped across the crossing | 0 † | 0 | 0 | | | E |
-| Model against transistors, walk over 2 uA to 2 mA (missed) | at most 40 ps | 56 ps | | | | M, E |
-| Model's walk, 2 uA to 2 mA | | 199 ps | 149 ps | 168 ps | 200 ps | M |
-| Model's trim of 20 offsets from -6 to +6 mV, worst offset left | at most 1.5 mV † | 0.49 mV | 0.39 mV | 0.53 mV | 0.45 mV | M |
+| Model against transistors, walk over 2 uA to 2 mA (missed) | at most 40 ps | 52 ps | | | | M, E |
+| Model's walk, 2 uA to 2 mA | | 200 ps | 149 ps | 166 ps | 199 ps | M |
+| Model's trim of 20 offsets from -6 to +6 mV, worst offset left | at most 1.5 mV † | 0.49 mV | 0.41 mV | 0.52 mV | 0.44 mV | M |
 | Trim logic bench around the model | 0 failures | 0 of 167 checks | | | | L |
 | Trim logic, routed in sky130hd at 10 MHz: violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | L |
 
@@ -88,7 +88,7 @@ The walk up to 20 mA is a stretch goal and is missed: at tt the 20 mA echo is ma
 | `lm_pa1` (drawn) | 6,793 um2 | gain, 11 to 15 dB | 12.0, 13.8, 12.2, 11.5 dB |
 | `lm_trim` (routed by the stock flow) | 890.85 um2 of cells in a 60 by 60 um block | | 112 cells |
 
-Run A: `.ci/run` on a clean clone of commit 77fcf60 with an empty HOME, 2920 s on 8 cores shared with one other job of two simulations. It ended red on one planted fault (`dac_msb_swap_model`: the model bench stopped on the faulty DAC instead of giving a figure), which the next commit fixes; every row above comes from its receiver run.
+Run B: `.ci/run` on a clean clone of commit a1a9785 with an empty HOME, green in 3435 s on 8 cores (the receiver's spec group 1972 s, its four planted faults 1433 s), while a recorded run of two simulations and a low-priority model run shared the machine. The receiver's configuration ended `SIGNOFF OPEN` with only `model_walk` open, and both drawn blocks `SIGNOFF PASS`. An earlier run of commit 77fcf60 gave the same figures for every row but the model's.
 
 ## Production trim and load
 
@@ -108,15 +108,15 @@ The chain's offset is trimmed once, on the tester, with `in` quiet. The system s
 | `load` high over rising edges of `clk` | 1 (more are allowed) |
 | Load to the first echo | at least 200 ns |
 
-In run A `power_up` (10 us ramp from a discharged DC block, 150 us of reset, the trim 2 us after the release, then a 2 uA echo) picked the code of the DC search at every corner (15, 16, 16 and 15), with `done` at the eighth edge and the echo marked. With seeded noise at `in` of the trim-mode spectrum (7.6 mV rms at the comparator input, about one step at the `lm_pa1` input), ten trims at tt ended on codes 14 to 16 against 15 from the DC search, whose trip at 16 lies only 2.4 uV below zero. The trimmed offset of 30 mismatch samples at ss_cold was at most 0.58 mV.
+In run B `power_up` (10 us ramp from a discharged DC block, 150 us of reset, the trim 2 us after the release, then a 2 uA echo) picked the code of the DC search at every corner (15, 16, 16 and 15), with `done` at the eighth edge and the echo marked. With seeded noise at `in` of the trim-mode spectrum (7.6 mV rms at the comparator input, about one step at the `lm_pa1` input), ten trims at tt ended on codes 14 to 16 against 15 from the DC search, whose trip at 16 lies only 2.4 uV below zero. The trimmed offset of 30 mismatch samples at ss_cold was at most 0.58 mV.
 
 ## Echo separation
 
-Echoes must be at least 1.2 us apart for the second to be marked within 50 ps of its own delay when the first is clipped. A 20 mA echo holds `out` near its lower limit for about 8 ns, `ref`, the 200 ns low-pass that `lm_pa1` takes as its reference, integrates that excursion, and the baseline left in `out - ref` (about 235 mV at the comparator input 20 ns after the echo at tt) decays with 215 to 270 ns. Each mV of baseline at the comparator input moves a 2 uA mark by about 10 ps, and within 200 to 400 ns of a 20 mA echo the baseline exceeds the 2 uA lobe and the echo is not marked. At 1.2 us a 2 uA echo after a 20 mA echo was marked once, 9, 43, 22 and 2 ps early at tt, ss_cold, ss_hot and ff_cold (run A). The least spacing within 50 ps was 900, 1200, 1000 and 400 ns for a 20 mA first echo; at ff_cold a 6.3 mA echo is the worst first echo (53 ps at 800 ns), and every first echo tried (2, 6.3 and 20 mA) holds within 43 ps at 1.2 us at every corner (`make echo-pair`, recorded at commit cbee943 on the same design). At ss_cold 1.2 us holds by only 7.5 ps, and 1.5 us leaves about 35 ps of margin.
+Echoes must be at least 1.2 us apart for the second to be marked within 50 ps of its own delay when the first is clipped. A 20 mA echo holds `out` near its lower limit for about 8 ns, `ref`, the 200 ns low-pass that `lm_pa1` takes as its reference, integrates that excursion, and the baseline left in `out - ref` (about 235 mV at the comparator input 20 ns after the echo at tt) decays with 215 to 270 ns. Each mV of baseline at the comparator input moves a 2 uA mark by about 10 ps, and within 200 to 400 ns of a 20 mA echo the baseline exceeds the 2 uA lobe and the echo is not marked. At 1.2 us a 2 uA echo after a 20 mA echo was marked once, 9, 43, 22 and 2 ps early at tt, ss_cold, ss_hot and ff_cold (run B). The least spacing within 50 ps was 900, 1200, 1000 and 400 ns for a 20 mA first echo; at ff_cold a 6.3 mA echo is the worst first echo (53 ps at 800 ns), and every first echo tried (2, 6.3 and 20 mA) holds within 43 ps at 1.2 us at every corner (`make echo-pair`, recorded at commit cbee943 on the same design). At ss_cold 1.2 us holds by only 7.5 ps, and 1.5 us leaves about 35 ps of margin.
 
 ## Supply noise
 
-`out` rides on `vdd` through the TIA's load and `ref` is a 200 ns low-pass of it, so ripple on `vdd` reaches the comparator input amplified, by at most 23.5 dB (15 times) from 1 to 300 MHz, worst near 146 MHz (run A, every corner; 2.6 to 9.6 dB at 100 kHz). Ripple on `vdd` from 1 to 300 MHz must stay below 0.2 mV peak. It then arrives at the comparator input as at most 3.2 mV, which moves the mark of a 2 uA echo by at most 35 ps (the echo crosses zero there at 91 to 102 mV/ns) and is a tenth of the lowest arm threshold (about 32 mV of echo lobe at ss_cold). The noise at the comparator input is 4.4 to 5.1 mV rms.
+`out` rides on `vdd` through the TIA's load and `ref` is a 200 ns low-pass of it, so ripple on `vdd` reaches the comparator input amplified, by at most 23.5 dB (15 times) from 1 to 300 MHz, worst near 146 MHz (run B, every corner; 2.6 to 9.6 dB at 100 kHz). Ripple on `vdd` from 1 to 300 MHz must stay below 0.2 mV peak. It then arrives at the comparator input as at most 3.2 mV, which moves the mark of a 2 uA echo by at most 35 ps (the echo crosses zero there at 91 to 102 mV/ns) and is a tenth of the lowest arm threshold (about 32 mV of echo lobe at ss_cold). The noise at the comparator input is 4.4 to 5.1 mV rms.
 
 ## Real-number model
 
@@ -124,14 +124,15 @@ Echoes must be at least 1.2 us apart for the second to be marked within 50 ps of
 
 The model bench (`scripts/model.py`) simulates six decks through the same netlist at each corner: the currents of `lm_tia` over `in` and `out` at DC and, for the clamps, at speed; its admittances at rest (capacitances, the input device's lag, the `ref` low-pass); the static transfer and poles of `lm_pa1` and `lm_pa2` in normal and trim mode; the comparator's delay against the depth and slope of the lobe; `lm_arm`'s threshold, delay, width and input coupling; and `pa_dac`'s DAC curve. No parameter is typed into the model. At tt it also runs the transistors' walk and compares.
 
-| Figure (run A) | tt | ss_cold | ss_hot | ff_cold |
+| Figure (run B) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Model's walk, 2 uA to 2 mA, seven amplitudes | 199 ps | 149 ps | 168 ps | 200 ps |
-| Largest difference of walk from the transistors | 56 ps | | | |
+| Model's walk, 2 uA to 2 mA, seven amplitudes | 200 ps | 149 ps | 166 ps | 199 ps |
+| Largest difference of walk from the transistors | 52 ps | | | |
 | Largest difference of delay from the transistors | 84 ps | | | |
 | Model's walk, 2 uA to 2 mA, 28 amplitudes (`make model-fine`, a recorded run at commit 0a965b8) | 212 ps | 180 ps | 190 ps | 228 ps |
+| Model's walk with each of the 30 trimmed residuals of the offset bench (`make model-trimmed`, a recorded run at commit a1a9785) | | 147 to 155 ps, none unmarked | | |
 
-The model's delay is 30 to 90 ps later than the transistors' at tt, and its walk within 56 ps. It serves for system simulation, the trim procedure and sweeps too long for transistors, not for the last tens of ps of walk.
+The model's delay at tt lies from 3 ps earlier to 84 ps later than the transistors', and its walk within 52 ps of theirs. It serves for system simulation, the trim procedure and sweeps too long for transistors, not for the last tens of ps of walk.
 
 ## Plots
 

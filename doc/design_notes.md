@@ -115,6 +115,7 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Walk against the transistors, three attempts.** All on the extraction at tt, with the transistors' delays from the same netlist (2 uA to 2 mA, seven amplitudes): (1) DC tables with the raster's difference taken at the level of `out` nearest rest, 100 ps of walk error, worst at 630 uA; (2) with the slopes at rest from the admittances and the tables shifted to rest on zero current, 56 ps; (3) with the raster's ramps at 20 mV/ns instead of 50 mV/ns, 55 ps, so the ramps' speed does not limit it. The model then walks 200 ps against the transistors' 197 ps. What is left comes from two sides that partly cancel: the TIA model draws about 9 % more current at `in` than the transistors for echoes of 20 to 63 uA, where `out` moves by 0.1 to 0.2 V and the raster already shows the clamps conducting, so those echoes come 30 ps late; and from `out` to the crossing at the lm_pa2 output the post-amplifiers of the model are 35 to 57 ps slower than the transistors for echoes from 63 uA on, which limit. The row stays in `signoff/pending` with its figure.
 - **Trim range at ss_cold.** The DAC's step is 0.41 mV at ss_cold, so its range is -6.6 to +6.2 mV there against about 8 mV at tt. Offsets of 7.6 mV that the model's trim was first given left 1.44 mV at ss_cold (codes 0 and 31). The model's trim now takes 20 offsets from -6 to +6 mV, within the range at every corner; the untrimmed offset of the 30 samples reaches 4.55 mV.
 - **Fine walk.** `make model-fine` (model only, 37 amplitudes from 2 uA to 20 mA) gave a walk of 212, 180, 190 and 228 ps from 2 uA to 2 mA at tt, ss_cold, ss_hot and ff_cold, against 200, 149, 168 and 199 ps at the seven amplitudes of the walk bench, because the delay peaks between them near 20 uA and 260 uA. Up to 20 mA it walks 2.2 to 2.7 ns, as the transistors do.
+- **Trimmed residuals.** `make model-trimmed` (at commit a1a9785) took the signed residuals of the offset bench's 30 samples at ss_cold (-0.58 to 0 mV, all of one sign, since the search ends on the highest code whose trip is at or above zero) into the model at ss_cold: walk 147 to 155 ps from 2 uA to 2 mA, no echo unmarked, against 149 ps at zero offset.
 - **Icarus.** `case` on a string compares wrongly inside loops (`%cmp/u` width errors), subroutines take no unpacked arrays, and functions cannot call tasks, so the model reads its file with `if` chains into module arrays. A fine step during reset made the trim bench take minutes; the network is held at rest while `settle` is high.
 
 ## Trim procedure benches
@@ -148,6 +149,7 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 
 - **Offset samples ran into their time-out.** With `lm_pa1` extracted, every finger is its own device and each DC point of the offset sweeps costs about 4.5 times as much as on schematics. On a loaded machine a sample took 10 to 12 CPU minutes, and the bench's 10-minute limit stopped most of the 30 samples of a whole run. The limit is back at the 30-minute default and the configuration doubles every time-out (`patience = 2`). The trimmed walk runs the same sweeps on the whole receiver, estimated at 25 CPU minutes a sample, so it moved to `make walk-trimmed` and stands in `signoff/pending`.
 - **Whole run after the sweep fix.** With `noopiter` and the shorter sweeps (the offset bench and the trimmed walk), a `.ci/run` of commit d258de6 on a clean clone took 1663 s on 8 cores, the receiver's spec group 1143 s of it and its three faults 491 s. Near the end of the spec group only `late_arm` at tt was seen running: its 46 runs go one after another in one command. The trimmed walk stays outside CI: `make walk-trimmed` took about 17 minutes on 8 cores (8 samples, each about 17 CPU minutes).
+- **Whole run with the model and the trim benches.** `.ci/run` of commit a1a9785 on a clean clone took 3435 s on 8 cores, against 1663 s before this work: the receiver's spec group 1972 s and its faults 1433 s, while a recorded run of two simulations and a low-priority model run shared the machine for most of it. The model bench takes 6 to 12 minutes a corner on two threads (its `lm_tia` raster and DC sweeps, `pa_dac`, and at tt the transistors' walk), and the fault `dac_msb_swap_model` runs it again at every corner, two corners at a time, which is most of the fault time. `late_arm` (15 minutes at tt, its runs one after another) is the other long stretch. A trim-only model bench for `model_trim` and its fault (the network linearised at rest, which is where a trim runs) would take off most of the fault time; it is not built.
 
 ## Crossed corners
 
