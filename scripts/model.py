@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from offset import LOG_FAILURES, BenchError, crossing, environment, standard_cells  # noqa: E402
+from offset import BenchError, crossing, environment, run_ngspice, standard_cells  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -81,20 +81,7 @@ def with_netlist(deck, workdir, header, netlist, stdcells):
 
 
 def run_deck(deck, workdir, finished):
-    (workdir / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
-    log = workdir / f"{deck.stem}.log"
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=workdir,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    failure = LOG_FAILURES.search(EXPECTED.sub("", text))
-    if failure:
-        raise BenchError(f"ngspice reported {failure.group(0).strip()!r}, see {log}")
-    if finished not in text:
-        raise BenchError(f"{deck.name} did not finish, see {log}")
-    return text
+    return run_ngspice(deck, workdir, finished, EXPECTED)
 
 
 def load(path, columns):

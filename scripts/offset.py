@@ -136,8 +136,9 @@ def write_deck(workdir, header, netlist, template=TEMPLATE, extra=()):
     return path
 
 
-def run_ngspice(deck, workdir, finished):
-    """Runs a deck in its folder; the log must end its work with the line finished."""
+def run_ngspice(deck, workdir, finished, expected=None):
+    """Runs a deck in its folder; the log must end its work with the line finished. Errors
+    that the pattern expected matches (measures that a deck may miss) are passed over."""
     (workdir / ".spiceinit").write_text(
         "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
     log = workdir / f"{deck.stem}.log"
@@ -147,7 +148,7 @@ def run_ngspice(deck, workdir, finished):
     text = log.read_text(errors="replace") if log.is_file() else ""
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    failure = LOG_FAILURES.search(text)
+    failure = LOG_FAILURES.search(expected.sub("", text) if expected else text)
     if failure:
         raise BenchError(f"ngspice reported {failure.group(0).strip()!r}, see {log}")
     if finished not in text:

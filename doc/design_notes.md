@@ -116,6 +116,8 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Trim range at ss_cold.** The DAC's step is 0.41 mV at ss_cold, so its range is -6.6 to +6.2 mV there against about 8 mV at tt. Offsets of 7.6 mV that the model's trim was first given left 1.44 mV at ss_cold (codes 0 and 31). The model's trim now takes 20 offsets from -6 to +6 mV, within the range at every corner; the untrimmed offset of the 30 samples reaches 4.55 mV.
 - **Fine walk.** `make model-fine` (model only, 37 amplitudes from 2 uA to 20 mA) gave a walk of 212, 180, 190 and 228 ps from 2 uA to 2 mA at tt, ss_cold, ss_hot and ff_cold, against 200, 149, 168 and 199 ps at the seven amplitudes of the walk bench, because the delay peaks between them near 20 uA and 260 uA. Up to 20 mA it walks 2.2 to 2.7 ns, as the transistors do.
 - **Trimmed residuals.** `make model-trimmed` (at commit a1a9785) took the signed residuals of the offset bench's 30 samples at ss_cold (-0.58 to 0 mV, all of one sign, since the search ends on the highest code whose trip is at or above zero) into the model at ss_cold: walk 147 to 155 ps from 2 uA to 2 mA, no echo unmarked, against 149 ps at zero offset.
+- **Model bench stopped on the faulty DAC.** The first whole run (commit 77fcf60) ended red on `dac_msb_swap_model`: the bench found the chain's trip from `stop` in a trim-mode sweep of +-3 mV, and with the MSB pair swapped code 10000 trips near 8 mV, so no figure came and the fault did not count as caught. The trip now comes from the zero crossing of the lm_pa2 output over the +-40 mV sweep (the comparator's own offset is under 0.1 mV at the `lm_pa1` input and is left out), and the faulty DAC gives 6.44 mV against 0.49 mV at tt.
+- **Logic bench at exact code boundaries.** Around the model, offsets that fall exactly on a code (0.5 mV steps) picked the neighbouring code in 4 of 23 trims, because the model adds the offset and the DAC in volts and rounds differently from the bench's millivolts. Such an offset has no right side, so the bench accepts either neighbour there (within 1 nV) and checks every other offset exactly.
 - **Icarus.** `case` on a string compares wrongly inside loops (`%cmp/u` width errors), subroutines take no unpacked arrays, and functions cannot call tasks, so the model reads its file with `if` chains into module arrays. A fine step during reset made the trim bench take minutes; the network is held at rest while `settle` is high.
 
 ## Trim procedure benches
