@@ -1,7 +1,7 @@
 lm_bias output currents into 0.6 V and supply current
 
 .param vdd=1.8
-.include ../cells/lm_bias.spice
+.include $ROOT/cells/lm_bias.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}

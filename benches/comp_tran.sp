@@ -10,8 +10,8 @@ lm_arm and lm_tcomp on echo-shaped pulses at threshold, 2 uA and clipping level
 .param athresh=0.05
 .param asmall=0.09
 .param alarge=0.5
-.include ../cells/lm_arm.spice
-.include ../cells/lm_tcomp.spice
+.include $ROOT/cells/lm_arm.spice
+.include $ROOT/cells/lm_tcomp.spice
 
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}

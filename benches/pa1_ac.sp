@@ -1,7 +1,7 @@
 lm_pa1 gain at 1 MHz with the lm_pa2 input pair as load
 
 .param vdd=1.8
-.include ../cells/lm_pa1.spice
+.include $ROOT/cells/lm_pa1.spice
 
 * LM_PA2 INPUT STAND-IN
 * Its input pair and tail at the lm_pa2 sizes, drains on the supply.

@@ -1,8 +1,8 @@
 lm_pa1 and lm_pa2 gain, bandwidth, trim-mode band limit and limiting recovery
 
 .param vdd=1.8
-.include ../cells/lm_pa1.spice
-.include ../cells/lm_pa2.spice
+.include $ROOT/cells/lm_pa1.spice
+.include $ROOT/cells/lm_pa2.spice
 
 * COMPARATOR INPUT STAND-INS
 * One pair each for lm_arm and lm_tcomp, about 25 fF a side each.

@@ -1,8 +1,8 @@
 lm_pa1 trim DAC offset against code, referred to the lm_pa1 input
 
 .param vdd=1.8
-.include ../cells/lm_pa1.spice
-.include ../cells/lm_pa2.spice
+.include $ROOT/cells/lm_pa1.spice
+.include $ROOT/cells/lm_pa2.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 lm_bias start-up from a 10 us supply ramp against its own operating point
 
 .param vdd=1.8
-.include ../cells/lm_bias.spice
+.include $ROOT/cells/lm_bias.spice
 
 * SUPPLY
 * The DC value serves the reference operating point and the PWL serves the ramp.

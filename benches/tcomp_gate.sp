@@ -2,7 +2,7 @@ lm_tcomp gate and first-edge latch with the cmp edge stepped across the rising a
 
 .param vdd=1.8
 .param period=20n
-.include ../cells/lm_tcomp.spice
+.include $ROOT/cells/lm_tcomp.spice
 
 * SUPPLIES AND BIAS
 vddt vddt 0 {vdd}

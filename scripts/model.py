@@ -61,12 +61,12 @@ def fill(template, workdir, tokens):
 
 def with_netlist(deck, workdir, header, netlist, stdcells):
     """A bench deck with the kit's header and the netlist included after its first .param line.
-    Its relative includes of leaf cells are dropped, and $ROOT is written out."""
+    Its includes of leaf cells are dropped, and $ROOT is written out."""
     lines = deck.read_text().splitlines()
     out = [lines[0]]
     placed = False
     for line in lines[1:]:
-        if re.match(r"\s*\.include\s+\.\./cells/", line):
+        if re.match(r"\s*\.include\s+\$ROOT/cells/lm_(?!rx\b)", line):
             continue
         line = line.replace("$ROOT", str(ROOT))
         out.append(line)
