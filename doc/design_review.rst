@@ -24,8 +24,9 @@ lands.
      - fatal
      - The first rising ``cmp`` while ``arm`` is high sets a latch that drives
        ``stop``; the latch clears when ``arm`` falls and is bypassed in trim.
-     - ``function`` (one ``stop`` edge per echo, none between echoes).
-       Seeded noise at ``in`` in the arm window: pending.
+     - ``function`` (one ``stop`` edge per echo, none between echoes);
+       ``arm_window_noise`` (a 2 uA echo with seeded noise at ``in``, ten
+       seeds at tt, one edge each and none late).
    * - R2
      - Residual offset is walk: at 2 uA the zero-crossing slope at the
        ``lm_pa1`` input is 3.4 to 6e6 V/s, so 1 mV costs 170 to 300 ps, and an
@@ -278,3 +279,130 @@ only the specification, the plan and the changed block (C3).
      - Gain and decision stages at 8/0.5 (27 to 39 mV over 16 samples at
        ss_cold). A threshold set by an explicit offset: not made.
      - Pending (``arm-threshold`` in ``signoff/pending``).
+
+
+Before the third cut
+--------------------
+
+The second cut with its model, logic and datasheet was measured again before
+the third cut: a clean ``.ci/run``, walk on a finer amplitude grid and for
+other echo widths, the waveforms of a 20 mA echo, supply ripple at and above
+the datasheet's limit, echo pairs off the benched amplitudes, and every row at
+ff, 1.98 V, 85 C (U1 to U9). The revised plan was then read by one reviewer
+with only the specification and the plan, by reading and arithmetic (V1 to
+V5). Rows marked "later" are covered by the work that builds the third cut of
+the front end and the supply change, and stand in ``signoff/pending`` until
+then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A 20 mA echo drives ``in`` to 2.79 V and then -1.01 V (tt,
+       extracted). M1 sees 2.9 V from gate to drain, the n+ junctions on
+       ``in`` are forward-biased, the settle switch conducts on the negative
+       lobe, and the mark comes 2 ns late or after the walk window.
+     - fatal
+     - Clamps that hold ``in`` within the rails up to 20 mA, both lobes, at
+       every corner.
+     - Later: ``overload`` at every corner and ``walk_wide_all``. Until
+       then ``walk`` prints the 20 mA delay and counts it unmarked when it
+       misses a window that reaches 5 ns past the normal delay.
+   * - U2
+     - Seven amplitudes miss the delay's peaks near 6.3 uA and 300 to
+       450 uA: 226 ps against 197 ps at tt on 14 amplitudes.
+     - serious
+     - Four amplitudes a decade.
+     - ``walk`` (17 amplitudes from 2 uA to 20 mA at every corner).
+   * - U3
+     - An echo of 2.3 ns FWHM walks 317 ps at tt and 265 ps at ss_cold.
+     - serious
+     - Walk taken from the input network over pulse width.
+     - Later: ``walk_shape`` at tt and ss_cold.
+   * - U4
+     - No corner is fast and hot, where the lvt PMOS clamp leaks 4.6 uA at
+       rest and the noise is highest.
+     - serious
+     - ff_hot (ff, 1.98 V, 85 C, low passives) is a fifth locked corner.
+     - Every row at ff_hot. The clamp's rest current there is listed in
+       ``signoff/pending`` until the third cut mends the clamps.
+   * - U5
+     - The schematic alone walks 268 ps at ss_cold; about 50 ps of the
+       extracted walk comes from capacitance at the clamp nodes that the
+       schematic does not hold.
+     - serious
+     - The capacitances that the walk relies on become drawn devices.
+     - Later: ``make walk-schematic``.
+   * - U6
+     - The supply reaches the comparator input at +23.4 dB, so 10 mV of
+       ripple fires ``arm`` and ``stop`` on a quiet input.
+     - serious
+     - The supply becomes a common-mode signal (at most -6 dB).
+     - Later: ``psrr`` with the new limit and ``ripple``. Until then the
+       ``psrr`` row holds the present figure and the datasheet asks for
+       0.2 mV.
+   * - U7
+     - ``.ci/run`` took 58 minutes on 8 cores, mostly the whole model bench
+       again at every corner for the DAC fault and ``late_arm``'s decks one
+       after another.
+     - serious
+     - At most 30 minutes and 200 CPU minutes; a trim-only model bench for
+       the model's trim row and its fault; ``late_arm`` decks side by side.
+     - The whole run's wall and CPU time, with each bench's CPU time, in
+       the design notes for each landing.
+   * - U8
+     - ``startup`` loads every bias output with a 4/1 diode and cannot see a
+       start-up device that stays weakly on.
+     - minor
+     - Each output loaded with the diode of its block; the start-up
+       device's current once running is a figure.
+     - ``startup`` (rows ``bias_settling`` and ``startup_kick``).
+   * - U9
+     - R1's seeded noise in the arm window was marked pending here but was
+       not in ``signoff/pending``.
+     - minor
+     - Built.
+     - ``arm_window_noise`` (ten seeds at tt).
+   * - V1
+     - An arm threshold ratioed to the bias rises with 1/(mu R), 1.4 times
+       from ss_cold to ss_hot and 1.6 times to ff_hot, past half the 2 uA
+       lobe there; the window is only 1.26 times wide at ff_hot.
+     - serious
+     - A flat offset on the coupled gates; mismatch where the window allows,
+       else a trim.
+     - ``arm_threshold`` at every corner and at the ff, 1.62 V, 85 C
+       crossing (``make crossed``); 30 samples at ss_cold and ff_hot by
+       ``make arm-mismatch``.
+   * - V2
+     - Within the rails a constant input resistance cannot reach 20 mA, and
+       above a few mA pulse width moves the crossing most.
+     - serious
+     - ``walk_shape`` runs from 2 uA to 20 mA; the datasheet states the
+       pulse widths.
+     - Later: ``walk_shape``.
+   * - V3
+     - A supply cancellation must match within about 3 % at 146 MHz; a
+       low-passed dummy, a dummy in place of ``ref`` and an RC filter do not
+       serve.
+     - serious
+     - Those candidates dropped; the noise share of the change stated.
+     - Later: ``psrr``, ``noise`` at every corner, ``echo_pair``.
+   * - V4
+     - The benches at five corners sum to about 196 CPU minutes before the
+       layout and the flow, so the planned cuts alone miss 30 minutes.
+     - serious
+     - A CPU budget of 200 minutes with one a bench; ``pa_dac`` made cheap;
+       the trimmed walk and the arm mismatch run stay make targets.
+     - As U7.
+   * - V5
+     - The plan cited a review row it does not define, and the reference
+       paper without its title.
+     - minor
+     - Mended in the plan.
+     - None needed.

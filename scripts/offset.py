@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -136,11 +137,25 @@ def write_deck(workdir, header, netlist, template=TEMPLATE, extra=()):
     return path
 
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+
+
+def write_spiceinit(workdir):
+    """The start-up file of the runs in workdir. Decks run side by side there, and one that
+    starts while the file is rewritten would read it empty and stop on the kit's model checks,
+    so the file is replaced whole, and only when it differs."""
+    path = workdir / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    spare = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    spare.write_text(SPICEINIT)
+    os.replace(spare, path)
+
+
 def run_ngspice(deck, workdir, finished, expected=None):
     """Runs a deck in its folder; the log must end its work with the line finished. Errors
     that the pattern expected matches (measures that a deck may miss) are passed over."""
-    (workdir / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+    write_spiceinit(workdir)
     log = workdir / f"{deck.stem}.log"
 
     result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=workdir,

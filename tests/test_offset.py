@@ -181,3 +181,16 @@ class Environment(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def test_spiceinit_written_whole_and_kept_when_equal(tmp_path):
+    offset.write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    assert "ng_nomodcheck" in path.read_text()
+    first = path.stat().st_ino
+    offset.write_spiceinit(tmp_path)
+    assert path.stat().st_ino == first
+    path.write_text("set num_threads=4\n")
+    offset.write_spiceinit(tmp_path)
+    assert path.read_text() == offset.SPICEINIT
+    assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]
