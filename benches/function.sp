@@ -38,12 +38,23 @@ aout [code4_d code3_d code2_d code1_d code0_d done_d settle_d]
 + [code4 code3 code2 code1 code0 done settle] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
+* STEP CONTROL
+* Edges are only counted here. The largest step is 1 ns, and the corners of each silent source
+* hold it to 200 ps from 2 ns before an echo to 20 ns after. Against 200 ps throughout, the trim
+* picked the same code at tt and ss_cold and each mark moved by at most 17 ps, in a third of the
+* time (200 ps had been checked against 20 ps at tt: same code, marks within 8 ps).
+.param fine=200p
+vgrid1 grid1 0 pulse(0 0 {4.5u - 2n} {fine} {fine} {fine} {4*fine} 28)
+vgrid2 grid2 0 pulse(0 0 {4.9u - 2n} {fine} {fine} {fine} {4*fine} 28)
+vgrid3 grid3 0 pulse(0 0 {5.3u - 2n} {fine} {fine} {fine} {4*fine} 28)
+rgrid1 grid1 0 1k
+rgrid2 grid2 0 1k
+rgrid3 grid3 0 1k
+
 .control
 set num_threads=1
 save v(stop) v(arm) v(done) v(vdd) v(code4) v(code3) v(code2) v(code1) v(code0)
-* Edges are only counted here, so 200 ps serves as the largest step. Against 20 ps at tt,
-* the trim picked the same code and each mark moved by at most 8 ps.
-tran 20p 5.7u 0 200p
+tran 20p 5.7u 0 1n
 let vhalf = 0.5*v(vdd)[0]
 let code_now = (16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/v(vdd)
 meas tran code_trim find code_now at=4.4u
