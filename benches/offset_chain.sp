@@ -50,6 +50,8 @@ set coarse = 5m
 set halvings = 10
 set input_p = inp
 set input_n = inn
+set output_p = pa2p
+set output_n = pa2n
 .endc
 .include "@SWEEP@"
 .end

@@ -17,6 +17,8 @@ set coarse = 0.05u
 set halvings = 7
 set input_p = xrx.out
 set input_n = xrx.ref
+set output_p = xrx.p2p
+set output_n = xrx.p2n
 .endc
 .include "@SWEEP@"
 .end
