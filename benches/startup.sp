@@ -8,14 +8,15 @@ lm_bias start-up from a 10 us supply ramp against its own operating point
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * BLOCK DIODES
+* Each output feeds the bias diode of its block, drawn as in that block's cell.
 vstia ib_tia dtia 0
 vspa1 ib_pa1 dpa1 0
 vspa2 ib_pa2 dpa2 0
 vsarm ib_arm darm 0
 vstcomp ib_tcomp dtcomp 0
-xdtia dtia dtia 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdpa1 dpa1 dpa1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdpa2 dpa2 dpa2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdtia dtia dtia 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdpa1 dpa1 dpa1 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xdpa2 dpa2 dpa2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdarm darm darm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdtcomp dtcomp dtcomp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -23,6 +24,7 @@ xdut vdd 0 ib_tia ib_pa1 ib_pa2 ib_arm ib_tcomp lm_bias
 
 .control
 set num_threads=1
+save i(vstia) i(vspa1) i(vspa2) i(vsarm) i(vstcomp) @m.xdut.xmsi.msky130_fd_pr__nfet_01v8[id]
 
 * REFERENCE OPERATING POINT
 op
@@ -32,11 +34,14 @@ let ref[1] = i(vspa1)
 let ref[2] = i(vspa2)
 let ref[3] = i(vsarm)
 let ref[4] = i(vstcomp)
+let kick_ref = @m.xdut.xmsi.msky130_fd_pr__nfet_01v8[id]
 set refplot = $curplot
 
 * RAMP
 tran 2n 14u 0 10n
-linearize i(vstia) i(vspa1) i(vspa2) i(vsarm) i(vstcomp)
+let kick = @m.xdut.xmsi.msky130_fd_pr__nfet_01v8[id]
+linearize i(vstia) i(vspa1) i(vspa2) i(vsarm) i(vstcomp) kick
+let at10 = 5000
 let at12 = 6000
 let ramp = vector(5)
 let ramp[0] = i(vstia)[at12]
@@ -58,6 +63,13 @@ end
 if ref_min_ua < 5
   let settle_error_pct = 100
 end
-print ref_min_ua live_min_ua settle_error_pct
+
+* KICK CURRENT
+* The start-up device must be off once the core runs, at the end of the ramp and in the
+* operating point. Its peak during the ramp shows that the probe reads the device.
+let kick_current_na = 1e9*abs(kick[at10])
+let kick_ref_na = 1e9*abs({$refplot}.kick_ref)
+let kick_peak_na = 1e9*vecmax(abs(kick))
+print ref_min_ua live_min_ua settle_error_pct kick_current_na kick_ref_na kick_peak_na
 .endc
 .end

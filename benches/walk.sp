@@ -1,6 +1,7 @@
 Zero-crossing walk of the whole receiver, 2 uA to 20 mA, trim code 10000
 
 .param vdd=1.8 amp=2u capd=1.5p
+.csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 vlogic vdd_buf 0 {vdd}
@@ -13,8 +14,9 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 
 * APD AND INPUT NETWORK
-* Echo: 1 ns rise, 2 ns top, 1 ns fall, starting at 2 ns.
-iapd 0 in pwl(0 0 2n 0 3n {amp} 5n {amp} 6n 0)
+* Echo: 1 ns rise, 2 ns top, 1 ns fall. It starts at 0.5 ns, because the run is quiet until
+* then and still costs the full step.
+iapd 0 in pwl(0 0 0.5n 0 1.5n {amp} 3.5n {amp} 4.5n 0)
 capd in 0 {capd}
 lres in nl 250n
 rlres nl ndc 9.1
@@ -27,7 +29,11 @@ xtdc stop 0 0 vdd_buf vdd_buf tdc_in sky130_fd_sc_hd__buf_4
 
 .control
 set num_threads=1
-save v(stop) v(vdd)
+save v(stop)
+let level_half = 0.5*supply
+let level_high = 0.9*supply
+set half = $&level_half
+set high = $&level_high
 
 * Each transient makes a new plot, so results carry over in variables. Levels are in nA
 * so that each figure name stays a plain word.
@@ -38,41 +44,46 @@ set narrow_min = 1e9
 set narrow_max = -1e9
 set wide_min = 1e9
 set wide_max = -1e9
-foreach level 2000n 6300n 20000n 63000n 200000n 630000n 2000000n 6300000n 20000000n
+* Four levels a decade, each its own transient from the operating point. A run stops once its
+* mark has risen, and its window reaches 11 ns past the onset, over 5 ns past the latest
+* normal mark (5.6 ns at ss_cold).
+foreach level 2000n 3557n 6325n 11247n 20000n 35566n 63246n 112468n 200000n 355656n 632456n 1124683n 2000000n 3556559n 6324555n 11246827n 20000000n
   alterparam amp = $level
   reset
-  * The largest step is 10 ps. Against 2 ps throughout, each delay came out about 1.5 ps
-  * late and the walk within 0.5 ps.
-  tran 2p 9n 0 10p
-  let vhalf = 0.5*v(vdd)[0]
+  stop when v(stop) > $high
+  * The largest step is 10 ps throughout. ngspice changes its step limit within a run only at
+  * breakpoints, after each of which it cuts the step to a tenth, so a 2 ps stretch from the
+  * comparator edge to the mark took 1.7 times the time points, and it must be placed by a run
+  * of its own.
+  tran 2p 11.5n 0 10p
   let t_stop = -1
-  meas tran t_stop when v(stop)=$&vhalf rise=1
+  meas tran t_stop when v(stop)=$half rise=1
   let count = $count + 1
   set count = $&count
   if t_stop > 0
-    let delay = (t_stop - 2n)*1e12
+    let delay = (t_stop - 0.5n)*1e12
     echo "delay_ps_$level = $&delay"
     let low = $wide_min
-    let high = $wide_max
+    let high_delay = $wide_max
     if delay < low
       set wide_min = $&delay
     end
-    if delay > high
+    if delay > high_delay
       set wide_max = $&delay
     end
-    if count < 8
+    if count < 14
       let low = $narrow_min
-      let high = $narrow_max
+      let high_delay = $narrow_max
       if delay < low
         set narrow_min = $&delay
       end
-      if delay > high
+      if delay > high_delay
         set narrow_max = $&delay
       end
     end
   else
     echo "no stop edge at $level"
-    if count < 8
+    if count < 14
       let unmarked = $unmarked + 1
       set unmarked = $&unmarked
     else
@@ -82,7 +93,7 @@ foreach level 2000n 6300n 20000n 63000n 200000n 630000n 2000000n 6300000n 200000
   end
 end
 
-* A walk over a missing edge means nothing, so it is not printed. The two levels above
+* A walk over a missing edge means nothing, so it is not printed. The four levels above
 * 2 mA count only for the wide range.
 echo "unmarked = $unmarked"
 echo "unmarked_wide = $unmarked_wide"
