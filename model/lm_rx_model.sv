@@ -24,6 +24,7 @@ module lm_rx_model #(
   localparam int AXIS = 512;
   localparam int GRID = 16384;
   localparam int ENTRIES = 29;  // 17 scalars, 9 vectors and 3 grids, each once
+  localparam int TRIM_ENTRIES = 14;  // 6 scalars, 7 vectors and 1 grid, each once
 
   // PARAMETERS FROM THE BLOCK BENCHES
   // Read at time zero from the file named by +lm_rx_params=, which the model bench writes.
@@ -45,6 +46,10 @@ module lm_rx_model #(
   int n_in, n_out, n_first, n_second, n_depth, n_slope;
 
   real offset = 0.0;  // input-referred offset of the chain, V (+lm_rx_offset_mv=)
+
+  // With +lm_rx_trim_only the file holds only what a trim with the input network at rest uses:
+  // the chain, the comparator delay and the DAC. in must then stay at zero, and arm never fires.
+  bit trim_only = 1'b0;
 
   // TABLES
   // Axes are picked by number, so that no array is copied into a function.
@@ -133,6 +138,13 @@ module lm_rx_model #(
 
   real buffer[GRID];
 
+  function automatic bit used_by_trim(input string name);
+    return name == "rest_in" || name == "rest_out" || name == "tau_first" || name == "tau_second"
+        || name == "tau_second_trim" || name == "trip" || name == "first_in" || name == "first_out"
+        || name == "second_in" || name == "second_out" || name == "depth" || name == "slope"
+        || name == "dac" || name == "delay";
+  endfunction
+
   task automatic read_values(input int fd, input int least, input int most, output int count);
     int status = $fscanf(fd, "%d", count);
     if (status != 1 || count < least || count > most) $fatal(1, "lm_rx_model: bad length %0d", count);
@@ -152,6 +164,7 @@ module lm_rx_model #(
       status = $fscanf(fd, "%s %s", kind, name);
       if (status != 2) break;
       found++;
+      if (trim_only && !used_by_trim(name)) $fatal(1, "lm_rx_model: %s is not used by a trim at rest", name);
       if (kind == "scalar") begin
         status = $fscanf(fd, "%g", value);
         if (status != 1) $fatal(1, "lm_rx_model: %s has no value", name);
@@ -217,7 +230,8 @@ module lm_rx_model #(
       end
     end
     $fclose(fd);
-    if (found != ENTRIES) $fatal(1, "lm_rx_model: %s holds %0d entries, not %0d", path, found, ENTRIES);
+    if (found != (trim_only ? TRIM_ENTRIES : ENTRIES))
+      $fatal(1, "lm_rx_model: %s holds %0d entries, not %0d", path, found, trim_only ? TRIM_ENTRIES : ENTRIES);
   endtask
 
   // TRIM LOGIC
@@ -335,13 +349,16 @@ module lm_rx_model #(
     real current;
     if (!$value$plusargs("lm_rx_params=%s", path)) $fatal(1, "lm_rx_model: +lm_rx_params= is not given");
     if ($value$plusargs("lm_rx_offset_mv=%g", offset_mv)) offset = 1e-3 * offset_mv;
+    trim_only = $test$plusargs("lm_rx_trim_only");
     read_parameters(path);
 
-    determinant = (CAPD + c_in + c_miller) * (c_out + c_miller) - c_miller * c_miller;
-    minv[0] = (c_out + c_miller) / determinant;
-    minv[1] = c_miller / determinant;
-    minv[2] = c_miller / determinant;
-    minv[3] = (CAPD + c_in + c_miller) / determinant;
+    if (!trim_only) begin
+      determinant = (CAPD + c_in + c_miller) * (c_out + c_miller) - c_miller * c_miller;
+      minv[0] = (c_out + c_miller) / determinant;
+      minv[1] = c_miller / determinant;
+      minv[2] = c_miller / determinant;
+      minv[3] = (CAPD + c_in + c_miller) / determinant;
+    end
 
     v_in = rest_in;
     v_out = rest_out;
@@ -366,6 +383,7 @@ module lm_rx_model #(
 
     forever begin
       current = in;
+      if (trim_only && current != 0.0) $fatal(1, "lm_rx_model: an input current in a trim-only run");
       if (current != 0.0) quiet_since = now_s;
       step = (settle || now_s - quiet_since > 50e-9) ? STEP_QUIET : STEP_FINE;
 
@@ -407,7 +425,7 @@ module lm_rx_model #(
 
       // DISCRIMINATOR
       compare(step);
-      arming(step);
+      if (!trim_only) arming(step);
       last_second = second;
 
       #(step * 1e9);

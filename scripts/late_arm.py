@@ -2,6 +2,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,9 @@ SEARCH_END = ONSET + 11e-9     # arm and the first crossing are over by then
 WINDOW_END = ONSET + 80e-9     # past the end of the widest arm window (ss_cold)
 PRINT_STEP = 2e-12
 MAX_STEP = 100e-12
-BISECTIONS = 16
+WORKERS = 4                    # ngspice runs at once
+SEARCH_POINTS = 3              # each round of the search quarters the interval
+SEARCH_ROUNDS = 8              # eight quarterings narrow it as far as 16 halvings
 ATTEMPTS = 3
 RESOLUTION = 2e-12             # smallest overdrive tried near the threshold
 # The flop's reset race sits where cmp rises with arm, a comparator delay after the crossing
@@ -185,14 +188,57 @@ def next_amplitude(points, target, floor):
 
 def widest_hole(leads, low, high, limit):
     """Middle of the widest gap between armed leads within low to high, if wider than limit."""
+    holes = widest_holes(leads, low, high, limit, 1)
+    return holes[0] if holes else None
+
+
+def widest_holes(leads, low, high, limit, count):
+    """Middles of up to count gaps between armed leads within low to high that are wider than
+    limit, widest first."""
     armed = np.sort([lead for lead in leads if lead is not None and low <= lead <= high])
     if armed.size < 2:
-        return None
+        return []
     gaps = np.diff(armed)
-    widest = int(np.argmax(gaps))
-    if gaps[widest] <= limit:
-        return None
-    return 0.5 * (armed[widest] + armed[widest + 1])
+    order = np.argsort(-gaps, kind="stable")[:count]
+    return [0.5 * (armed[k] + armed[k + 1]) for k in order if gaps[k] > limit]
+
+
+def search_amplitudes(low, high, count=SEARCH_POINTS):
+    """Amplitudes that split low to high into count + 1 equal parts."""
+    return [low + (high - low) * k / (count + 1) for k in range(1, count + 1)]
+
+
+def narrow(low, high, results):
+    """Interval of a search round: up to the smallest amplitude whose lead is positive, from the
+    largest below it that armed late or not at all. results are (amplitude, lead or None)."""
+    for amplitude, lead in sorted(results):
+        if lead is not None and lead > 0:
+            return low, amplitude
+        low = amplitude
+    return low, high
+
+
+def interleave(targets, ways=WORKERS):
+    """The targets cut into ways runs of neighbours, taken a step of each run at a time, so that
+    side by side echoes step down as ways single ones would, each from the lead above it."""
+    length = -(-len(targets) // ways)
+    return [targets[start + k] for k in range(length) for start in range(0, len(targets), length)
+            if start + k < len(targets)]
+
+
+def plan(points, targets, floor):
+    """Amplitudes for a batch of targets from the points found so far, None for those out of
+    reach. A target below every lead is planned from the one planned above it, as if that had
+    landed, so that a batch halves the overdrive step by step as single echoes would."""
+    planned = []
+    assumed = list(points)
+    lowest = min(lead for _, lead in points) if points else None
+    for target in targets:
+        amplitude = next_amplitude(assumed, target, floor)
+        planned.append(amplitude)
+        if amplitude is not None and target < lowest:
+            assumed.append((amplitude, target))
+    return planned
 
 
 def summarise(leads, verdicts):
@@ -229,8 +275,20 @@ class Runner:
             "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
 
     def echo(self, amplitude, stop_time):
-        self.count += 1
-        name = f"late_arm_{self.count:02d}"
+        return self.echoes([amplitude], stop_time)[0]
+
+    def echoes(self, amplitudes, stop_time):
+        """Timings of echoes run side by side, WORKERS at a time, in the order given."""
+        names = []
+        for _ in amplitudes:
+            self.count += 1
+            names.append(f"late_arm_{self.count:02d}")
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = [pool.submit(self.run, name, amplitude, stop_time)
+                    for name, amplitude in zip(names, amplitudes)]
+            return [run.result() for run in runs]
+
+    def run(self, name, amplitude, stop_time):
         data = f"{name}.txt"
         deck = self.workdir / f"{name}.sp"
         deck.write_text(DECK.format(
@@ -266,8 +324,8 @@ def main():
         workdir.mkdir(parents=True, exist_ok=True)
         runner = Runner(header, netlist, workdir, vdd)
 
-        # REFERENCE ECHO
-        reference = runner.echo(REFERENCE_AMPLITUDE, SEARCH_END)
+        # REFERENCE AND FLOOR
+        reference, lowest = runner.echoes([REFERENCE_AMPLITUDE, FLOOR_AMPLITUDE], SEARCH_END)
         if reference["arm_rise"] is None or reference["stops"].size != 1:
             raise BenchError("the 2 uA echo is not armed and marked once")
         reference_delay = reference["stops"][0] - ONSET
@@ -277,66 +335,79 @@ def main():
                 return None
             return timing["crossing"] - timing["arm_rise"]
 
-        # BISECTION
+        # AMPLITUDE SEARCH
+        # Three amplitudes a round, side by side, close in on the one whose arm comes with the
+        # crossing.
         points = [(REFERENCE_AMPLITUDE, lead_of(reference))]
         if points[0][1] <= 0:
             raise BenchError("the 2 uA echo does not arm ahead of its zero crossing")
         floor = FLOOR_AMPLITUDE
-        if lead_of(runner.echo(floor, SEARCH_END)) is not None:
+        if lead_of(lowest) is not None:
             raise BenchError(f"an echo of {floor:.3g} A already arms")
         low, high = floor, REFERENCE_AMPLITUDE
-        for _ in range(BISECTIONS):
-            middle = 0.5 * (low + high)
-            lead = lead_of(runner.echo(middle, SEARCH_END))
-            if lead is None:
-                floor = max(floor, middle)
-            else:
-                points.append((middle, lead))
-            if lead is not None and lead > 0:
-                high = middle
-            else:
-                low = middle
+        for _ in range(SEARCH_ROUNDS):
+            amplitudes = search_amplitudes(low, high)
+            results = [(amplitude, lead_of(timing))
+                       for amplitude, timing in zip(amplitudes, runner.echoes(amplitudes, SEARCH_END))]
+            for amplitude, lead in results:
+                if lead is None:
+                    floor = max(floor, amplitude)
+                else:
+                    points.append((amplitude, lead))
+            low, high = narrow(low, high, results)
         print(f"zero_lead_na = {1e9 * next_amplitude(points, 0.0, floor):.4f}")
 
         # STEPPED LEADS
+        # Targets run WORKERS at a time, each planned from the points found before its batch, and
+        # the leads are cut into WORKERS runs that step down side by side. An echo that does not
+        # arm still counts, and its lead is tried again above it once the other targets have had
+        # their first echo, at most ATTEMPTS times in all.
         leads, verdicts = [], []
         unreached = 0
 
-        def step(target):
-            # An echo that does not arm still counts, and the same lead is tried again above it.
+        def step(targets):
             nonlocal floor, unreached
-            for _ in range(ATTEMPTS):
-                amplitude = next_amplitude(points, target, floor)
-                if amplitude is None:
-                    unreached += 1
-                    return
-                timing = runner.echo(amplitude, WINDOW_END)
-                if timing["arm_rise"] is not None and timing["arm_fall"] is None:
-                    raise BenchError(f"the arm window of {amplitude:.4e} A lasts past the run")
-                lead = lead_of(timing)
-                verdict = judge(timing, reference_delay)
-                leads.append(lead)
-                verdicts.append(verdict)
-                shown = "unarmed" if lead is None else f"{1e12 * lead:.1f} ps"
-                stops = " ".join(f"{1e9 * (t - ONSET):.3f}" for t in timing["stops"])
-                print(f"echo {1e9 * amplitude:.4f} nA, lead {shown}, stop at {stops or '-'} ns: "
-                      f"{verdict}", file=sys.stderr)
-                if lead is not None:
-                    points.append((amplitude, lead))
-                    return
-                floor = max(floor, amplitude)
+            queue = [(target, 1) for target in targets]
+            while queue:
+                retries = []
+                while queue:
+                    batch, queue = queue[:WORKERS], queue[WORKERS:]
+                    amplitudes = plan(points, [target for target, _ in batch], floor)
+                    unreached += sum(amplitude is None for amplitude in amplitudes)
+                    runs = [(target, attempt, amplitude)
+                            for (target, attempt), amplitude in zip(batch, amplitudes) if amplitude is not None]
+                    timings = runner.echoes([amplitude for _, _, amplitude in runs], WINDOW_END)
+                    for (target, attempt, amplitude), timing in zip(runs, timings):
+                        if timing["arm_rise"] is not None and timing["arm_fall"] is None:
+                            raise BenchError(f"the arm window of {amplitude:.4e} A lasts past the run")
+                        lead = lead_of(timing)
+                        verdict = judge(timing, reference_delay)
+                        leads.append(lead)
+                        verdicts.append(verdict)
+                        shown = "unarmed" if lead is None else f"{1e12 * lead:.1f} ps"
+                        stops = " ".join(f"{1e9 * (t - ONSET):.3f}" for t in timing["stops"])
+                        print(f"echo {1e9 * amplitude:.4f} nA, lead {shown}, stop at {stops or '-'} ns: "
+                              f"{verdict}", file=sys.stderr)
+                        if lead is not None:
+                            points.append((amplitude, lead))
+                        else:
+                            floor = max(floor, amplitude)
+                            if attempt < ATTEMPTS:
+                                retries.append((target, attempt + 1))
+                queue = retries
 
-        for target in LEADS[::-1]:
-            step(target)
+        step(interleave(list(LEADS[::-1])))
 
         # HOLES
         # The reset race is about one step wide, so a hole left by a missed target gets one more
-        # echo in its middle.
-        for _ in range(HOLE_FILLS):
-            target = widest_hole(leads, LEADS[0], LEADS[-1], HOLE_LIMIT)
-            if target is None:
+        # echo in its middle, the widest holes first and up to HOLE_FILLS in all.
+        fills = 0
+        while fills < HOLE_FILLS:
+            targets = widest_holes(leads, LEADS[0], LEADS[-1], HOLE_LIMIT, min(WORKERS, HOLE_FILLS - fills))
+            if not targets:
                 break
-            step(target)
+            fills += len(targets)
+            step(targets)
         figures = summarise(leads, verdicts)
     except (BenchError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"late_arm: {error}", file=sys.stderr)

@@ -17,9 +17,10 @@ BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 RTL = ROOT / "rtl" / "lm_trim.sv"
 
-# Amplitudes of the walk row (2 uA to 2 mA), and offsets in both signs across the DAC range at
-# ss_cold, where its step is smallest (-6.6 to +6.2 mV).
-WALK_LEVELS = ["2000n", "6300n", "20000n", "63000n", "200000n", "630000n", "2000000n"]
+# Amplitudes of the walk row, four a decade from 2 uA to 2 mA as the walk bench sweeps them on
+# its way to 20 mA, and offsets in both signs across the DAC range at ss_cold, where its step is
+# smallest (-6.6 to +6.2 mV).
+WALK_LEVELS = [f"{round(2000 * 10 ** (k / 4))}n" for k in range(13)]
 TRIM_OFFSETS_MV = [round(-6.0 + 12.0 * k / 19, 3) for k in range(20)]
 
 # GRIDS
@@ -303,15 +304,17 @@ def chain_tables(workdir):
                 trip=level, x_trip=x_trip)
 
 
-def comparator_table(text):
+def comparator_table(text, slopes=SLOPES):
     points = re.findall(r"^point ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
-    if len(points) != len(DEPTHS) * len(SLOPES):
-        raise BenchError(f"the comparator gave {len(points)} of {len(DEPTHS) * len(SLOPES)} points")
+    if len(points) != len(DEPTHS) * len(slopes):
+        raise BenchError(f"the comparator gave {len(points)} of {len(DEPTHS) * len(slopes)} points")
     values = np.array(points, dtype=float)
-    grid = np.empty((len(SLOPES), len(DEPTHS)))
+    grid = np.full((len(slopes), len(DEPTHS)), np.nan)
     for depth, slope, delay, _ in values:
-        grid[SLOPES.index(min(SLOPES, key=lambda s: abs(s - slope))),
+        grid[slopes.index(min(slopes, key=lambda s: abs(s - slope))),
              DEPTHS.index(min(DEPTHS, key=lambda d: abs(d - depth)))] = delay
+    if np.any(np.isnan(grid)):
+        raise BenchError("the comparator's points do not cover its grid")
     clear = values[:, 3]
     if np.any(values[:, 2] <= 0) or np.any(clear <= 0):
         raise BenchError("a comparator delay is not positive")
@@ -420,11 +423,12 @@ def read_offsets(path):
     return values
 
 
-def model_trim(workdir, parameters, offsets_mv):
+def model_trim(workdir, parameters, offsets_mv, trim_only=False):
     image = icarus(workdir, "lm_rx_trim_tb.sv", "trim.vvp")
     listing = workdir / "offsets.txt"
     listing.write_text("".join(f"{offset}\n" for offset in offsets_mv))
-    text = vvp(image, workdir, f"+lm_rx_params={parameters}", f"+offsets={listing}")
+    extra = ["+lm_rx_trim_only"] if trim_only else []
+    text = vvp(image, workdir, f"+lm_rx_params={parameters}", f"+offsets={listing}", *extra)
     codes = re.findall(r"^trimmed ([-+0-9.eE]+) (\d+)$", text, re.MULTILINE)
     if len(codes) != len(offsets_mv):
         raise BenchError(f"the trim bench trimmed {len(codes)} of {len(offsets_mv)} offsets:\n{text}")
@@ -432,10 +436,16 @@ def model_trim(workdir, parameters, offsets_mv):
 
 
 def transistor_delays(text, levels):
+    """Delays that the walk deck prints by level, None where it names the level unmarked."""
     delays = {}
     for level in levels:
         match = re.search(rf"^delay_ps_{level} = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
-        delays[level] = float(match.group(1)) if match else None
+        if match:
+            delays[level] = float(match.group(1))
+        elif re.search(rf"^no stop edge at {level}\s*$", text, re.MULTILINE):
+            delays[level] = None
+        else:
+            raise BenchError(f"the walk deck printed nothing at {level}")
     return delays
 
 
@@ -455,6 +465,37 @@ def trim_residuals(offsets_mv, codes, dac, x_trip):
     return [offset + 1e3 * (dac[code] - dac[16] - x_trip) for offset, code in zip(offsets_mv, codes)]
 
 
+# BLOCK RUNS
+
+def rest_levels(workdir, common):
+    """in and out at rest, with the admittances there left for two_port."""
+    text = run_deck(fill(BENCHES / "model_tia_ac.sp", workdir, common), workdir, "admittances written")
+    return echoed(text, "rest_in"), echoed(text, "rest_out")
+
+
+def chain_run(workdir, common, stdcells, rest_out, wide=CHAIN_WIDE):
+    """The chain's tables and poles, and the comparator's common mode."""
+    tokens = dict(common, **{"@STDCELLS@": stdcells, "@REST_OUT@": f"{rest_out:.6f}",
+                             "@FINE@": CHAIN_FINE, "@WIDE@": wide})
+    run_deck(fill(BENCHES / "model_chain.sp", workdir, tokens), workdir, "chain written")
+    return chain_tables(workdir), float(np.median(load(workdir / "chain_fine.txt", 4)[:, 3]))
+
+
+def comparator_run(workdir, common, stdcells, common_mode, slopes=SLOPES):
+    tokens = dict(common, **{"@STDCELLS@": stdcells, "@COMMON@": f"{common_mode:.6f}",
+                             "@DEPTHS@": " ".join(f"{d:g}" for d in DEPTHS),
+                             "@SLOPES@": " ".join(f"{s:g}" for s in slopes)})
+    tokens.pop("@WORK@")
+    text = run_deck(fill(BENCHES / "model_comparator.sp", workdir, tokens), workdir, "points written")
+    return comparator_table(text, slopes)
+
+
+def dac_run(workdir, header, netlist, stdcells):
+    text = run_deck(with_netlist(BENCHES / "pa_dac.sp", workdir, header, netlist, stdcells),
+                    workdir, "step_min_mv")
+    return dac_offsets(text)
+
+
 # STREAMS
 # Two streams share the work. The network's operating point comes first, since the chain is
 # driven about the rest level of out.
@@ -471,12 +512,7 @@ def network_and_arm(workdir, common, stdcells, rest_in, rest_out, conductances, 
         raise BenchError("lm_tia rests at other levels with and without its load")
     axis_in, tia_q, tia_p = tia_tables(workdir, rest_in, rest_out, conductances)
 
-    tokens = dict(common, **{"@STDCELLS@": stdcells, "@COMMON@": f"{common_mode:.6f}",
-                             "@DEPTHS@": " ".join(f"{d:g}" for d in DEPTHS),
-                             "@SLOPES@": " ".join(f"{s:g}" for s in SLOPES)})
-    tokens.pop("@WORK@")
-    text = run_deck(fill(BENCHES / "model_comparator.sp", workdir, tokens), workdir, "points written")
-    delay_grid, clear_delay = comparator_table(text)
+    delay_grid, clear_delay = comparator_run(workdir, common, stdcells, common_mode)
 
     tokens = dict(common, **{"@STDCELLS@": stdcells, "@COMMON@": f"{common_mode:.6f}",
                              "@DEPTHS@": " ".join(f"{d:g}" for d in ARM_DEPTHS), "@LENGTH@": "60n"})
@@ -485,13 +521,12 @@ def network_and_arm(workdir, common, stdcells, rest_in, rest_out, conductances, 
 
 
 def dac_and_walk(workdir, header, netlist, stdcells, transistors):
-    text = run_deck(with_netlist(BENCHES / "pa_dac.sp", workdir, header, netlist, stdcells),
-                    workdir, "step_min_mv")
+    dac = dac_run(workdir, header, netlist, stdcells)
     walk = None
     if transistors:
         walk = run_deck(with_netlist(BENCHES / "walk.sp", workdir, header, netlist, stdcells),
                         workdir, "unmarked =")
-    return dac_offsets(text), walk
+    return dac, walk
 
 
 def main():
@@ -514,14 +549,9 @@ def main():
         common = {"@HEADER@": header, "@NETLIST@": netlist, "@WORK@": workdir}
 
         # BLOCK RUNS
-        text = run_deck(fill(BENCHES / "model_tia_ac.sp", workdir, common), workdir, "admittances written")
-        rest_in, rest_out = echoed(text, "rest_in"), echoed(text, "rest_out")
+        rest_in, rest_out = rest_levels(workdir, common)
         network, conductances = two_port(workdir)
-        tokens = dict(common, **{"@STDCELLS@": stdcells, "@REST_OUT@": f"{rest_out:.6f}",
-                                 "@FINE@": CHAIN_FINE, "@WIDE@": CHAIN_WIDE})
-        run_deck(fill(BENCHES / "model_chain.sp", workdir, tokens), workdir, "chain written")
-        chain = chain_tables(workdir)
-        common_mode = float(np.median(load(workdir / "chain_fine.txt", 4)[:, 3]))
+        chain, common_mode = chain_run(workdir, common, stdcells, rest_out)
         with ThreadPoolExecutor(max_workers=2) as pool:
             first = pool.submit(network_and_arm, workdir, common, stdcells, rest_in, rest_out,
                                 conductances, common_mode)
@@ -543,8 +573,6 @@ def main():
         # MODEL AGAINST TRANSISTORS
         model = model_delays(workdir, parameters, WALK_LEVELS)
         transistors = transistor_delays(walk_text, WALK_LEVELS) if compare else None
-        codes = model_trim(workdir, parameters, TRIM_OFFSETS_MV)
-        residuals = trim_residuals(TRIM_OFFSETS_MV, codes, dac, chain["x_trip"])
 
         # RECORDED RUNS
         fine = model_delays(workdir, parameters, fine_levels(), workers=4) if arguments.fine else None
@@ -571,9 +599,6 @@ def main():
             print(f"delay_error_ps = {max(abs(model[l] - transistors[l]) for l in WALK_LEVELS):.2f}")
         except BenchError as error:
             print(f"model: {error}", file=sys.stderr)
-    for offset, code, residual in zip(TRIM_OFFSETS_MV, codes, residuals):
-        print(f"trim at {offset:+.2f} mV: code {code}, {residual:+.3f} mV left")
-    print(f"trim_residual_mv = {max(abs(r) for r in residuals):.4f}")
 
     if fine:
         for level, delay in fine.items():

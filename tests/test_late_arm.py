@@ -303,3 +303,99 @@ def test_holes_outside_the_range_or_narrow_are_left():
     assert late_arm.widest_hole([0.4e-9, 0.45e-9, 0.9e-9], -0.8e-9, 0.5e-9, 75e-12) is None
     assert late_arm.widest_hole([0.1e-9, 0.15e-9, 0.2e-9], -0.8e-9, 0.5e-9, 75e-12) is None
     assert late_arm.widest_hole([None, 0.1e-9], -0.8e-9, 0.5e-9, 75e-12) is None
+
+
+def test_widest_holes_take_the_widest_first_in_both_orders():
+    leads = [0.5e-9, None, 0.1e-9, -0.1e-9, 0.15e-9, -0.4e-9]
+    for order in (leads, leads[::-1]):
+        holes = late_arm.widest_holes(order, -0.8e-9, 0.5e-9, 40e-12, 4)
+        assert holes == pytest.approx([0.325e-9, -0.25e-9, 0.0, 0.125e-9])
+        assert late_arm.widest_holes(order, -0.8e-9, 0.5e-9, 40e-12, 2) == pytest.approx([0.325e-9, -0.25e-9])
+        assert late_arm.widest_holes(order, -0.8e-9, 0.5e-9, 250e-12, 4) == pytest.approx([0.325e-9, -0.25e-9])
+
+
+# SIDE BY SIDE
+
+def test_search_amplitudes_quarter_the_interval():
+    assert late_arm.search_amplitudes(0.25e-6, 2e-6) == pytest.approx([0.6875e-6, 1.125e-6, 1.5625e-6])
+    # Eight rounds narrow as far as sixteen halvings.
+    assert (late_arm.SEARCH_POINTS + 1) ** late_arm.SEARCH_ROUNDS == 2 ** 16
+
+
+def test_narrow_keeps_the_interval_around_the_first_positive_lead():
+    results = [(1.0e-6, None), (1.2e-6, -0.1e-9), (1.4e-6, 0.2e-9)]
+    for order in (results, results[::-1]):
+        assert late_arm.narrow(0.8e-6, 1.6e-6, order) == pytest.approx((1.2e-6, 1.4e-6))
+    assert late_arm.narrow(0.8e-6, 1.6e-6, [(1.0e-6, 0.3e-9), (1.2e-6, 0.5e-9)]) == pytest.approx((0.8e-6, 1.0e-6))
+    assert late_arm.narrow(0.8e-6, 1.6e-6, [(1.2e-6, None), (1.0e-6, None)]) == pytest.approx((1.2e-6, 1.6e-6))
+
+
+def test_plan_interpolates_within_the_leads_found():
+    amplitudes = [1.2e-6 + 1e-12 * np.exp(k) for k in (2.0, 5.0, 9.0)]
+    points = [(a, law(a)) for a in amplitudes]
+    targets = [law(1.2e-6 + 1e-12 * np.exp(x)) for x in (8.0, 6.5, 3.0)]
+    for order in (points, points[::-1]):
+        planned = late_arm.plan(order, targets, 1.2e-6)
+        assert planned == pytest.approx([1.2e-6 + 1e-12 * np.exp(x) for x in (8.0, 6.5, 3.0)], rel=1e-9)
+
+
+def test_plan_halves_step_by_step_below_every_lead():
+    points = [(1.3e-6, 1e-9), (1.25e-6, 0.5e-9)]
+    for order in (points, points[::-1]):
+        planned = late_arm.plan(order, [0.6e-9, 0.2e-9, 0.1e-9], 1.2e-6)
+        assert planned[0] == pytest.approx(1.2e-6 + np.exp(np.interp(0.6e-9, [0.5e-9, 1e-9],
+                                                                     np.log([0.05e-6, 0.1e-6]))))
+        assert planned[1:] == pytest.approx([1.225e-6, 1.2125e-6])
+
+
+def test_plan_gives_none_out_of_reach():
+    planned = late_arm.plan([(1.2e-6 + 3e-12, 0.1e-9)], [0.0, -0.05e-9], 1.2e-6)
+    assert planned[0] == pytest.approx(1.2e-6 + 1.5e-12)
+    assert planned[1] is None
+
+
+def counting_ngspice(tmp_path, data):
+    """An ngspice stand-in that copies the echo case to the deck's data file and notes how many
+    stand-ins run while it does."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "while [ $# -gt 0 ]; do if [ \"$1\" = -o ]; then shift; log=$1; fi; deck=$1; shift; done\n"
+                      "touch \"running.$$\"\n"
+                      "ls running.* | wc -l >> overlap.txt\n"
+                      "sleep 0.5\n"
+                      f"cp {data} \"${{deck%.sp}}.txt\"\n"
+                      "echo 'late_arm run done' > \"$log\"\n"
+                      "rm \"running.$$\"\n")
+    script.chmod(0o755)
+    return folder
+
+
+def test_echoes_run_side_by_side_in_order(tmp_path, monkeypatch):
+    folder = counting_ngspice(tmp_path, CASE)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {late_arm.BUFFER_CELL} A VGND VNB VPB VPWR X\n.ends\n")
+    runner = late_arm.Runner(header, netlist, tmp_path, VDD)
+    amplitudes = [1e-6 + 1e-9 * k for k in range(7)]
+    timings = runner.echoes(amplitudes, late_arm.SEARCH_END)
+    assert len(timings) == 7 and runner.count == 7
+    assert all(timing["stops"] == pytest.approx([6.7e-9], abs=2e-12) for timing in timings)
+    for k, amplitude in enumerate(amplitudes, start=1):
+        assert f"amp={amplitude:.6e}" in (tmp_path / f"late_arm_{k:02d}.sp").read_text()
+    overlap = [int(line) for line in (tmp_path / "overlap.txt").read_text().split()]
+    assert max(overlap) <= late_arm.WORKERS
+    assert max(overlap) >= 2
+
+
+def test_interleave_runs_four_descending_runs_side_by_side():
+    targets = list(late_arm.LEADS[::-1])
+    order = late_arm.interleave(targets, 4)
+    assert sorted(order) == sorted(targets)
+    assert order[:4] == pytest.approx([0.5e-9, 0.15e-9, -0.2e-9, -0.55e-9])
+    assert order[4:8] == pytest.approx([0.45e-9, 0.1e-9, -0.25e-9, -0.6e-9])
+    assert order[-3:] == pytest.approx([0.2e-9, -0.15e-9, -0.5e-9])
+    assert late_arm.interleave([3.0, 2.0, 1.0], 4) == [3.0, 2.0, 1.0]

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import logic  # noqa: E402
 import model  # noqa: E402
@@ -132,9 +133,9 @@ def test_single_pole_and_corner_frequency():
 
 # COMPARATOR, ARM AND DAC
 
-def comparator_text(delay=lambda depth, slope: 0.8e-9, clear=0.6e-9):
+def comparator_text(delay=lambda depth, slope: 0.8e-9, clear=0.6e-9, slopes=model.SLOPES):
     return "".join(f"point {d:g} {s:g} {delay(d, s):.5E} {clear:.5E}\n"
-                   for d in model.DEPTHS for s in model.SLOPES)
+                   for d in model.DEPTHS for s in slopes)
 
 
 def test_comparator_table_places_each_point():
@@ -142,6 +143,21 @@ def test_comparator_table_places_each_point():
     assert grid.shape == (len(model.SLOPES), len(model.DEPTHS))
     assert grid[model.SLOPES.index(5e9), model.DEPTHS.index(0.2)] == pytest.approx(0.2e-9 + 5e-10)
     assert clear == pytest.approx(0.6e-9)
+
+
+def test_comparator_table_on_two_slopes():
+    slopes = [1e9, 2e9]
+    text = comparator_text(lambda d, s: 1e-9 * d + 1e-19 * s, slopes=slopes)
+    grid, _ = model.comparator_table(text, slopes)
+    assert grid.shape == (2, len(model.DEPTHS))
+    assert grid[0, model.DEPTHS.index(0.5)] == pytest.approx(0.5e-9 + 1e-10)
+    assert grid[1, model.DEPTHS.index(0.02)] == pytest.approx(0.02e-9 + 2e-10)
+    # A point given twice leaves a hole in the grid.
+    twice = text.replace("point 0.02 2e+09", "point 0.02 1e+09")
+    with pytest.raises(BenchError):
+        model.comparator_table(twice, slopes)
+    with pytest.raises(BenchError):
+        model.comparator_table(text)
 
 
 def test_comparator_table_fails_on_missing_or_bad_points():
@@ -192,6 +208,38 @@ def test_dac_offsets_read_pa_dac_table():
         model.dac_offsets(text.replace("31\t", "30\t"))
     with pytest.raises(BenchError):
         model.dac_offsets("step_mv = 5e-1\n")
+
+
+# TRANSISTORS' WALK
+
+def test_walk_levels_are_those_of_the_walk_row():
+    assert len(model.WALK_LEVELS) == 13
+    assert model.WALK_LEVELS[:3] == ["2000n", "3557n", "6325n"]
+    assert model.WALK_LEVELS[-2:] == ["1124683n", "2000000n"]
+
+
+def test_transistor_delays_take_the_compared_levels_of_the_walk_deck():
+    text = (CASES / "walk_four_a_decade.log").read_text()
+    delays = model.transistor_delays(text, model.WALK_LEVELS)
+    assert list(delays) == model.WALK_LEVELS
+    assert delays["2000n"] == pytest.approx(4700.0)
+    assert delays["3557n"] == pytest.approx(4688.0)
+    assert delays["2000000n"] == pytest.approx(4556.0)
+    # 20000n must not be read from 200000n or 2000000n.
+    assert delays["20000n"] == pytest.approx(4652.0)
+
+
+def test_transistor_delays_of_an_unmarked_or_missing_level():
+    text = (CASES / "walk_four_a_decade.log").read_text()
+    unmarked = text.replace("delay_ps_6325n = 4676", "no stop edge at 6325n")
+    delays = model.transistor_delays(unmarked, model.WALK_LEVELS)
+    assert delays["6325n"] is None
+    with pytest.raises(BenchError):
+        model.walk_error(delays, delays, model.WALK_LEVELS)
+    with pytest.raises(BenchError):
+        model.transistor_delays(text.replace("delay_ps_6325n = 4676\n", ""), model.WALK_LEVELS)
+    with pytest.raises(BenchError):
+        model.transistor_delays(text.replace("delay_ps_6325n = 4676", "delay_ps_6325n = x"), model.WALK_LEVELS)
 
 
 # FIGURES
