@@ -186,12 +186,6 @@ def next_amplitude(points, target, floor):
     return float(floor + np.exp(overdrive))
 
 
-def widest_hole(leads, low, high, limit):
-    """Middle of the widest gap between armed leads within low to high, if wider than limit."""
-    holes = widest_holes(leads, low, high, limit, 1)
-    return holes[0] if holes else None
-
-
 def widest_holes(leads, low, high, limit, count):
     """Middles of up to count gaps between armed leads within low to high that are wider than
     limit, widest first."""

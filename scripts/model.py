@@ -571,7 +571,7 @@ def main():
         write_parameters(parameters, scalars, vectors, dict(tia_q=tia_q, tia_p=tia_p, delay=delay_grid))
 
         # MODEL AGAINST TRANSISTORS
-        model = model_delays(workdir, parameters, WALK_LEVELS)
+        model = model_delays(workdir, parameters, WALK_LEVELS, workers=2)
         transistors = transistor_delays(walk_text, WALK_LEVELS) if compare else None
 
         # RECORDED RUNS

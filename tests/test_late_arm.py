@@ -296,13 +296,13 @@ def test_finished_run_gives_its_edges(tmp_path, monkeypatch):
 def test_widest_hole_in_both_orders():
     leads = [0.1e-9, None, -0.25e-9, -0.05e-9, -0.36e-9, 0.4e-9]
     for order in (leads, leads[::-1]):
-        assert late_arm.widest_hole(order, -0.8e-9, 0.5e-9, 75e-12) == pytest.approx(0.25e-9)
+        assert late_arm.widest_holes(order, -0.8e-9, 0.5e-9, 75e-12, 1) == pytest.approx([0.25e-9])
 
 
 def test_holes_outside_the_range_or_narrow_are_left():
-    assert late_arm.widest_hole([0.4e-9, 0.45e-9, 0.9e-9], -0.8e-9, 0.5e-9, 75e-12) is None
-    assert late_arm.widest_hole([0.1e-9, 0.15e-9, 0.2e-9], -0.8e-9, 0.5e-9, 75e-12) is None
-    assert late_arm.widest_hole([None, 0.1e-9], -0.8e-9, 0.5e-9, 75e-12) is None
+    assert late_arm.widest_holes([0.4e-9, 0.45e-9, 0.9e-9], -0.8e-9, 0.5e-9, 75e-12, 4) == []
+    assert late_arm.widest_holes([0.1e-9, 0.15e-9, 0.2e-9], -0.8e-9, 0.5e-9, 75e-12, 4) == []
+    assert late_arm.widest_holes([None, 0.1e-9], -0.8e-9, 0.5e-9, 75e-12, 4) == []
 
 
 def test_widest_holes_take_the_widest_first_in_both_orders():
