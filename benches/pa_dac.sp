@@ -37,6 +37,7 @@ option noopiter
 let offsets = vector(32)
 let chain_offsets = vector(32)
 let high = @vdd[dc]
+* Every dc run opens a plot of its own, so the search keeps its state in the constants plot.
 let guess = 0
 let start = 0
 let count = 3
