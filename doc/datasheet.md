@@ -32,19 +32,22 @@ Every figure below was simulated with the echo shape of this table, the input ne
 
 ## Ports
 
-| Port | Direction | Level | Use |
-|---|---|---|---|
-| `vdd`, `vss` | supply | 1.62 to 1.98 V | one domain for analog and logic |
-| `in` | analog input | about 0.77 V DC | APD anode, with the inductor and the DC block off-chip |
-| `stop` | output | CMOS | timing mark, one rising edge per echo; drives a `sky130_fd_sc_hd__buf_4` |
-| `arm` | output | CMOS | the echo passed the arming threshold (echo valid), 30 to 60 ns wide |
-| `trim` | input | CMOS | trim mode; the search starts at its rising edge (synchronised to `clk`) |
-| `load` | input | CMOS | `code_in` is taken at a rising edge of `clk` while `load` is high |
-| `clk` | input | CMOS | 10 MHz tester or system clock, needed only to trim or load |
-| `rst_n` | input | CMOS | reset, active low; also closes the settle switch across RF |
-| `code_in[4:0]` | input | CMOS | stored trim code |
-| `code[4:0]` | output | CMOS | trim code in use (offset binary, 10000 is zero correction) |
-| `done` | output | CMOS | the search ended or a code was loaded |
+| Port | Type | Direction | Low | High | Use |
+|---|---|---|---|---|---|
+| `vdd` | supply | | 1.62 V | 1.98 V | one domain for analog and logic |
+| `vss` | ground | | 0 V | 0 V | |
+| `in` | analog current | input | rest level set by the TIA, 0.75 to 0.80 V over the corners | | APD anode, with the inductor and the DC block off-chip; echo current 2 uA to 20 mA into the pin |
+| `stop` | CMOS | output | 0 V | `vdd` | timing mark, one rising edge per echo; drives a `sky130_fd_sc_hd__buf_4` |
+| `arm` | CMOS | output | 0 V | `vdd` | the echo passed the arming threshold (echo valid), 30 to 60 ns wide |
+| `trim` | CMOS | input | 0 V | `vdd` | trim mode; the search starts at its rising edge (synchronised to `clk`) |
+| `load` | CMOS | input | 0 V | `vdd` | `code_in` is taken at a rising edge of `clk` while `load` is high |
+| `clk` | CMOS | input | 0 V | `vdd` | 10 MHz tester or system clock, needed only to trim or load |
+| `rst_n` | CMOS | input | 0 V | `vdd` | reset, active low; also closes the settle switch across RF |
+| `code_in[4:0]` | CMOS | input | 0 V | `vdd` | stored trim code |
+| `code[4:0]` | CMOS | output | 0 V | `vdd` | trim code in use (offset binary, 10000 is zero correction) |
+| `done` | CMOS | output | 0 V | `vdd` | the search ended or a code was loaded |
+
+The logic inputs go to `lm_trim`, built of `sky130_fd_sc_hd` cells on `vdd`, and take that library's levels. Every bench drives them from rail to rail with 1 ns edges. `in` carries no DC current: the DC block holds the inductor's end at the rest level, which the TIA sets equal to its own output. During an echo `in` moves with the clamps; above 2 mA it leaves the rails at present, which the overload rows of the next front-end cut will bound.
 
 ## Electrical characteristics
 

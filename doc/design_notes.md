@@ -141,12 +141,13 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Vectors lost between analyses.** In ngspice every transient opens a new plot, and `let` vectors of the old plot are no longer found. The `walk` bench keeps its running minimum and maximum in control variables instead.
 - **Figure names with a decimal point.** signoff reads `delay_ps_6.3u` as `delay_ps_6`. The `walk` levels are written in nA so that every name is a plain word.
 - **Loop probe.** The TIA's feedback paths all meet at `in`, so the `loop` bench breaks the loop at the gates of the input devices, not at RF. The clamp gate capacitance then shows up as the feedback capacitance it really is.
-- **Step control in the walk deck.** A 2 ps largest step over 20 ns took 5 CPU minutes a corner. The deck now stops at 9 ns and runs at a largest step of 10 ps. Against 2 ps throughout, at tt each delay came out 1.3 to 1.7 ps late, and the walk moved by less than 0.5 ps. A silent pulse source with a zero-width top was meant to hold the step at 2 ps around every `stop` edge, but ngspice sets no breakpoints for it (920 time points over 9 ns in a test deck, as at 10 ps), so the figures above are those of the 10 ps step; the source was removed from `walk`, the trimmed walk and the model's comparator deck. One with 0.5 ps edges does set breakpoints, four every 2 ps, and multiplies the steps by 40. A 50 ps step before the window put the 2 uA delay 26 ps late, because the ring itself is then integrated coarsely. The deck takes under a minute a corner.
-- **20 mA unmarked before 9 ns at 1.35 pF.** With the APD capacitance at 1.35 pF (tt, first cut), the 20 mA echo gave no `stop` edge within 7 ns of its onset. It lies outside the 2 uA to 2 mA range, so the walk deck now counts unmarked levels above 2 mA apart and withholds only the wide walk.
-- **function step.** `function` counts edges, so its largest step went from 20 ps to 200 ps: at tt the trim picked the same code (15) and each mark moved by at most 8 ps, and the run fell from about 8 to under 2 CPU minutes.
+- **Step control in the walk deck.** ngspice changes its step limit within a run only at breakpoints and cuts the step to a tenth after each one. A 2 ps stretch from the comparator edge to the mark took 1.7 times the time points of a 10 ps run, and each level would need a run of its own to place it. The comparator and its gates carry most of the step error: at 10 ps the crossing lies within 0.3 ps of a 2 ps run, while `stop` is 1.3 to 1.8 ps late. The deck keeps 10 ps throughout, starts the echo at 0.5 ns and stops each run once its mark has risen (`stop when`, set again after every `reset`). Against 2 ps throughout at tt (17 levels), the walk moved by 0.17 ps. A 5 ps step was 0.26 to 0.35 ps late at 1.8 times the CPU time.
+- **Walk on four amplitudes a decade.** The 13 levels from 2 uA to 2 mA walk 224, 209, 211, 224 and 234 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 197, 198, 210, 186 and 234 ps on the seven levels of the second cut (`walk`, extracted core, before the arm threshold change). The delay peaks near 356 uA (3.6 uA at ss_hot) and is lowest at 2 mA. The window reaches 11 ns past the onset, more than 5 ns past the latest normal mark, and with it the 20 mA echo is marked at every corner, 1.9 to 2.1 ns late; 11.2 mA comes 1.1 to 1.3 ns late at tt and the ss corners. Levels above 2 mA that give no mark within the window are counted apart and withhold only the wide walk.
+- **function step.** `function` counts edges, so its largest step went from 20 ps to 200 ps (at tt the same code, each mark within 8 ps). It now runs at 1 ns, and silent sources hold the step to 200 ps from 2 ns before each echo to 20 ns after: the trim picked the same code at tt and ss_cold and each mark moved by at most 17 ps, at 102 CPU s at tt against about 6 minutes.
 - **Trimmed walk needs the same draw twice.** The trim code of a mismatch sample comes from DC sweeps, and the echoes need a transient of the same sample. The two runs include exactly the same netlist, so ngspice draws the same devices, and the echo run checks the level of `stop` at zero input in trim mode against the side of zero on which the sweeps put that code's trip point. The trip is driven by a DC current drawn from `ref` and read as `out - ref`, so the whole receiver, TIA included, is simulated in both runs.
 - **First cut misses the trimmed walk.** On the first cut at ss_cold, two mismatch samples gave 242 and 263 ps of walk over 2 uA to 2 mA at their trimmed codes (`walk_trimmed`, 2 samples), against 239 ps at code 10000 without mismatch.
 - **Arming near its threshold.** The arm delay grows with the logarithm of the overdrive, so in `late_arm` the lead over the crossing goes from +0.5 to -0.5 ns within about 0.25 nA of a 1.2 uA echo at tt (1.1 nA of 0.99 uA at ss_cold). The search therefore bisects the amplitude 16 times between 0.25 and 2 uA and then interpolates against the logarithm of the amplitude above the largest one that did not arm.
+- **Noise bench step.** The 2 uA transient of `noise` ran at 2 ps throughout. At a 10 ps largest step the peak, slope and jitter agree within 0.01 % at tt (97.815 against 97.816 nA, 49.345 against 49.343 ps), at 36 CPU s for the whole bench against 150 s.
 - **Step size for the arm window.** A whole-receiver run of 82 ns at 2 ps throughout took 226 s. `trtol=1` with a 100 ps limit takes 952 steps and 10 s, and its arm, crossing and stop edges lie within 5, 0.2 and 7 ps of the 2 ps run (tt, 2 uA).
 
 - **Offset samples ran into their time-out.** With `lm_pa1` extracted, every finger is its own device and each DC point of the offset sweeps costs about 4.5 times as much as on schematics. On a loaded machine a sample took 10 to 12 CPU minutes, and the bench's 10-minute limit stopped most of the 30 samples of a whole run. The limit is back at the 30-minute default and the configuration doubles every time-out (`patience = 2`). The trimmed walk runs the same sweeps on the whole receiver, estimated at 25 CPU minutes a sample, so it moved to `make walk-trimmed` and stands in `signoff/pending`.
