@@ -74,7 +74,15 @@ model-trimmed: rtl layout
 	$(SIGNOFF) sim signoff/recorded/linmark.toml model_trimmed --corner ss_cold
 
 crossed: rtl layout
-	$(SIGNOFF) sim signoff/crossed/linmark.toml bias_op startup loop clamp tia_settle pa_ac pa_dac comp_tran tcomp_gate function walk --corner $(CROSSED)
+	$(SIGNOFF) sim signoff/crossed/linmark.toml bias_op startup loop clamp tia_settle pa_ac pa_dac comp_tran tcomp_gate function walk arm_threshold --corner $(CROSSED)
+
+# ARMING THRESHOLD IN MISMATCH
+# 30 samples at ss_cold and ff_hot, two runs at a time. Samples that miss do not stop the
+# target, and the threshold and both ratios of each sample are listed from the run logs.
+.PHONY: arm-mismatch
+arm-mismatch: rtl layout
+	-$(SIGNOFF) sim signoff/recorded/linmark.toml arm_threshold -j 2 --corner ss_cold,ff_hot --samples 30 --out build/signoff/arm-mismatch
+	grep -E "^(threshold_mv|lobe_ratio|noise_ratio) =" build/signoff/arm-mismatch/spec/arm_threshold/*/run.log | sort -V
 
 .PHONY: trim-noise-check
 trim-noise-check: rtl layout

@@ -5,9 +5,9 @@ lm_arm and lm_tcomp on echo-shaped pulses at threshold, 2 uA and clipping level
 * A residual offset of +2 mV after trim leaves cmp high at rest, so the first lobe
 * must pull it low before arm rises.
 .param base=2m
-* lm_pa2 output levels of the second cut: a 2 uA echo peaks near -86 mV at tt, and lm_arm fires
-* on an echo lobe from about -38 mV (an echo near 0.85 uA).
-.param athresh=0.05
+* lm_pa2 output levels: a 2 uA echo peaks near -85 mV at tt, and lm_arm fires on an echo lobe
+* from about -31 mV (an echo near 0.73 uA) at every corner, so the first pulse is 1.3 times that.
+.param athresh=0.04
 .param asmall=0.09
 .param alarge=0.5
 .include $ROOT/cells/lm_arm.spice

@@ -5,31 +5,65 @@ xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmt1 tail1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ 100 uA
 xmt2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ 100 uA
 xmt3 tail3 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ 100 uA
-xmdis hold ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 5 uA, sets the arm width
+
+* OFFSET REFERENCE
+* Each branch carries Vbe/Rc + Vt ln(8)/R, and the offset on the gates is that current through Rx,
+* a ratio of resistors times a sum of a CTAT and a PTAT voltage. Rc/R sets the slope over
+* temperature. Rc and R are as wide as the gate resistors, so that the poly width cancels.
+xmpa ea ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48   $ 3 uA, 0.8 % current sigma
+xmpb eb ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xqa vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb1 vss vss eq sky130_fd_pr__pnp_05v5_W3p40L3p40   $ eight units against one, 54 mV at 27 C
+xqb2 vss vss eq sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb3 vss vss eq sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb4 vss vss eq sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb5 vss vss eq sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb6 vss vss eq sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb7 vss vss eq sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqb8 vss vss eq sky130_fd_pr__pnp_05v5_W3p40L3p40
+xrp eb eq vss sky130_fd_pr__res_high_po w=0.35 l=40   $ PTAT part, 1.3 uA at tt
+xrca ea vss vss sky130_fd_pr__res_high_po w=0.35 l=410   $ CTAT part, 1.7 uA; Rc/R of 10 leaves the offset flat within 1 %
+xrcb eb vss vss sky130_fd_pr__res_high_po w=0.35 l=410
+
+* FORCING AMPLIFIER
+* An amplifier holds ea and eb equal at any supply. A self-biased NMOS pair in the two branches
+* left them 4 to 9 mV apart with the supply, which moved the offset by 4 to 7 %.
+xmft ftail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ib/4, in triode at 85 C, which only loosens the tail
+xmfa fdiode eb ftail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48   $ 0.8 mV sigma, 0.6 % of the offset
+xmfb ref_p ea ftail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xmla fdiode fdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xmlb ref_p fdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+
+* OFFSET AND COMMON MODE
+xmpo tap_a ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+* Rx is twice as wide as Rc for half the mismatch. The poly width then raises the offset by 2 %
+* at ss and lowers it at ff, where the noise and the 2 uA echo bound it.
+xrx tap_a tap_b vss sky130_fd_pr__res_high_po w=0.7 l=15.4   $ 22 mV, about 31 mV of echo lobe at tt
+xry tap_b vss vss sky130_fd_pr__res_high_po w=0.35 l=400   $ gates near 1.15 V at every corner
+
+* START-UP
+* The kick pulls ref_p low until ea passes the sense threshold. Running, kick sits near vss.
+xmsp kick vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 1 uA
+xmss kick ea vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt: ea is only 0.58 V at 85 C
+xmsi ref_p kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT COUPLING
-* The threshold stage sees the echo through 0.5 pF and 100 kOhm to the outputs' common mode,
-* about 55 ns. The baseline that the chain keeps for some 100 ns after a clipped echo (ref
-* follows the clipped out) and the chain's own offset then no longer reach the threshold.
-* The first lobe loses some height on the way, which the shorter xr1a gives back.
+* The threshold stage sees the echo through 0.5 pF and 100 kOhm to the taps, about 55 ns. The
+* baseline that the chain keeps for some 100 ns after a clipped echo (ref follows the clipped
+* out) and the chain's own offset then no longer reach the threshold. The gates rest Rx I apart,
+* and the first lobe arms once it passes that offset, less what the coupling loses.
 xcca inp ga sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xccb inn gb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrba ga cm vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrbb gb cm vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrcp inp cm vss sky130_fd_pr__res_high_po w=0.35 l=200   $ 200 kOhm a side, no load on lm_pa2
-xrcn inn cm vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrba ga tap_a vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrbb gb tap_b vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * THRESHOLD STAGE
-* The ga side load is 1.375 times the gb side load (l=22 against 16), so the outputs cross only
-* when the gb device carries 1.375 times the current of the ga device: an echo lobe of about
-* 38 mV at the lm_pa2 output at tt, less than half the peak of a 2 uA echo, so that echoes from
-* about 0.85 uA up arm. The threshold scales with the overdrive of the pair (27 to 39 mV at ss_cold
-* over 16 mismatch samples, lm_arm alone). The pair is long because its offset adds straight to
-* the threshold.
-xm1a d1a ga tail1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1b d1b gb tail1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xr1a vdd d1a vss sky130_fd_pr__res_high_po w=1.41 l=22
-xr1b vdd d1b vss sky130_fd_pr__res_high_po w=1.41 l=16
+* The loads are equal, so only the pair's offset adds to the threshold. 8/1 has a 2.4 mV offset
+* sigma against 4 mV at 6/0.5. A larger pair would load lm_pa2 through the coupling capacitors.
+xm1a d1a ga tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xm1b d1b gb tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xr1a vdd d1a vss sky130_fd_pr__res_high_po w=1.41 l=30   $ gain near 5, so the next stage's offset counts for little
+xr1b vdd d1b vss sky130_fd_pr__res_high_po w=1.41 l=30
 
 * GAIN STAGE
 * 8/0.5 in this stage and the next: at 4/0.15 their offset spread the threshold over 21 to 38 mV
@@ -46,6 +80,11 @@ xmp3a d3a d3a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 xmp3b fire d3a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CHARGER AND HOLD CAPACITOR
+* The discharge is a copy of the reference current, which follows only the resistors. From ib
+* the width fell to 25 ns at ff_hot and 22 ns at ff, 1.62 V, 85 C.
+xmpd dis_d ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xmdd dis_d dis_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdis hold dis_d vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38   $ 3.6 uA, sets the arm width
 * fire is squared up before the charger, so any decision longer than a few hundred ps charges
 * the hold node to the rail and the width hardly depends on the echo.
 xmf1n fire_n fire vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
