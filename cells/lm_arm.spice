@@ -10,7 +10,7 @@ xmt3 tail3 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21
 * Each branch carries Vbe/Rc + Vt ln(8)/R, and the offset on the gates is that current through Rx,
 * a ratio of resistors times a sum of a CTAT and a PTAT voltage. Rc/R sets the slope over
 * temperature. Rc and R are as wide as the gate resistors, so that the poly width cancels.
-xmpa ea ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48   $ 3 uA, 0.8 % current sigma
+xmpa ea ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48   $ 3 uA, about 0.4 % current sigma
 xmpb eb ref_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xqa vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb1 vss vss eq sky130_fd_pr__pnp_05v5_W3p40L3p40   $ eight units against one, 54 mV at 27 C
