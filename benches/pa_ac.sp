@@ -5,10 +5,10 @@ lm_pa1 and lm_pa2 gain, bandwidth, trim-mode band limit and limiting recovery
 .include $ROOT/cells/lm_pa2.spice
 
 * COMPARATOR INPUT STAND-INS
-* One pair each for lm_arm and lm_tcomp, about 25 fF a side each.
+* One pair each for lm_arm (8/1, about 45 fF a side) and lm_tcomp (8/0.5, about 25 fF a side).
 .subckt comparator_inputs vdd vss inp inn
-xarmp vdd inp tail_arm vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xarmn vdd inn tail_arm vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xarmp vdd inp tail_arm vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xarmn vdd inn tail_arm vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 iarm tail_arm vss 100u
 xtcompp vdd inp tail_tcomp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xtcompn vdd inn tail_tcomp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
