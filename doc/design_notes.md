@@ -85,6 +85,16 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Arm held by the baseline after a clipped echo.** With l=24, `function` at ff, 1.98 V, -20 C with high passives (a crossed corner) marked 2 echoes: the 63 uA echo 400 ns after the 2 mA echo gave no `stop`. A clipped echo drives `out` about 0.63 V down for some 2 ns and then 0.56 V up for some 6 ns (2 mA at ff_cold), so `ref`, its 200 ns low-pass, rises by 3 to 8 mV and `out - ref` leaves a baseline of -75 to -84 mV at the lm_pa2 output that decays over some 200 ns. Past the lower threshold it kept `arm` high until 470 ns after the 2 mA echo, so the first-edge latch was still set when the 63 uA echo came. At the locked ff_cold `arm` fell 374 ns after it, 26 ns before the next echo. A `ref` low-pass five times slower (xrr 950 um) marked all three, but the trim then picked code 24 against 16, because `ref` had not settled from the reset release when the search began, and the drawn `lm_tia` grew from 51,361 to 67,818 um2; it was not kept. Fix: `lm_arm` takes its input through 0.5 pF and 100 kOhm to the common mode of the lm_pa2 outputs (about 55 ns), which removes the slow baseline and the chain's DC offset from the threshold, and xr1a goes to l=22 to give back what the first lobe loses in the coupling. The smallest armed echo is then between 0.8 and 1.0 uA at tt and below 1.4 uA at ff_hot_low, and after the 2 mA echo of `function` `arm` falls 53 ns (tt), 120 ns (ff_cold) and 162 ns (ff_cold_rhigh) after it. A coupling of 0.3 pF (31 ns) with l=24 left between 1.7 and 2.0 uA at ff_hot_low. `comp_tran` no longer prints a DC arm threshold, which the coupling removes.
 - **Review of the coupled input.** A review of the change (lm_arm alone, synthetic echoes) found the threshold spread by mismatch: 21.5 to 38 mV over 30 samples at ss_cold with 14 uA, 7 of them below 6 times the rms noise (25.8 mV, from 100 nA over 43 kOhm), mostly from the 4/0.15 devices of the gain and decision stages. At 8/0.5 they give 27 to 39 mV over 16 samples there (same bench); without mismatch the threshold is 32 mV at ss_cold (14 uA), 38 mV at tt (20 uA), 42 mV at ss_hot (19 uA) and 36 mV at ff_cold (23 uA). It follows the pair's overdrive, so over corners and mismatch it does not fit the 17 mV between the budget's two ends (6 times the noise, half the 2 uA echo): that needs a threshold set by an explicit offset on the coupled gates, and is listed in `signoff/pending`. The same review found that the coupling keeps 94 % of the first lobe and that `arm` still leads the crossing by more than 1.5 ns, and three smaller items for later work: loading `code_in` in normal mode steps the chain by the untrimmed offset, which can fire `arm` for up to 160 ns (a datasheet rule: no echo within 200 ns of the load); after a clipped echo that stays clipped longer on one side, the coupling leaves a baseline of the other sign and a 2 uA echo 60 ns later was not armed at ss_hot with 28 uA (`echo_pair` should sweep both asymmetries); and with 28 uA (ff_hot_low) `arm` is only 26 to 28 ns wide against 30 to 60 ns.
 
+Third cut: a threshold from a flat offset. The echo lobe at the lm_pa2 output is nearly flat over the corners, while an offset taken from the constant-gm bias follows 1/(mu R), so the threshold now comes from an explicit offset on the coupled gates, made by a Vbe and Delta-Vbe reference inside `lm_arm`. Figures are from `arm_threshold` on the extracted core.
+
+- **Flat offset.** Each branch of the reference carries Vbe/Rc + Vt ln(8)/R from vertical PNPs (one unit against eight), an amplifier holds the two emitter nodes equal, and a copy of the branch current through Rx and Ry biases the gates from two taps through the 100 kOhm resistors. The gate offset is 22.5 to 23.3 mV over six corners, and the lobe at which `arm` fires is 29.8 to 32.2 mV: 31.3, 32.2, 31.1, 31.8 and 31.5 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and 29.8 mV at ff, 1.62 V, 85 C. The lobe is about 1.36 times the gate offset, from what the coupling loses and the overdrive that the three stages need within the 2 ns lobe.
+- **Self-biased forcing missed with the supply.** Forcing the emitter nodes with an NMOS pair in the branches left them 14, then 8.7, then 5 mV apart at ss_cold as the devices grew, and the other way at ff_hot, and the offset moved from 25 to 36 mV. The forcing devices saw different drain voltages (DIBL, body effect) and a PMOS went into triode at 1.62 V, -20 C. Fix: an amplifier with an lvt NMOS pair drives the PMOS gates.
+- **Start-up kick left on at ff_hot.** A standard-threshold sense device at the emitter node (0.59 V at 85 C) left the kick at 0.65 V, pulling 1.9 uA from the PMOS gate node; the emitter nodes ended 37 mV apart and the offset was 41.9 mV. Fix: an lvt sense device and a weaker kick. `startup` now ramps `lm_arm` on its bias output and holds the offset to 2 % of its operating point 2 us after the ramp (0.01 to 0.07 % over the five corners).
+- **No single flat threshold fits every corner by much.** The 2 uA lobe is 85.2, 80.6, 75.9, 87.6 and 69.3 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, and 60.5 mV at ff, 1.62 V, 85 C, below the 93 and 86 mV that the plan assumed for ss_cold and ff_hot. The ss_hot noise bound (30.5 mV) and the ff, 1.62 V, 85 C lobe bound (30.3 mV) leave almost no room. Two things give the 1.4 to 2.2 % margins: Rx is drawn twice as wide as Rc, so the poly width raises the offset 2 % at ss and lowers it at ff, and the threshold itself sits 5 % lower at the hot ff crossing than at tt.
+- **Arm width.** With the discharge from ib the width was 22 to 25 ns at ff_hot and the hot ff crossing. The discharge is now a copy of the reference current, which follows only the resistors, and the width is 37.5 to 45.9 ns at 2 uA at all six corners.
+- **Mismatch, three attempts** (the arm path alone, 12 samples, unless stated). A 6/0.5 pair gave 28.1 to 39.2 mV (sigma 3.6 mV, gate offset sigma 1.1 mV). An 8/1 pair with l=30 loads, 32/4 reference devices and a 0.7 um Rx gave a sigma of 2.2 mV, and 3.0 mV (9 %) in the 30-sample run of the whole row; this one is kept. A 24/1 pair gave 1.9 mV (5.2 %) with more load on lm_pa2, and was not kept. `make arm-mismatch` (30 samples each) puts the threshold at 25.8 to 37.7 mV at ss_cold, where 1 sample passes half the 2 uA lobe (0.546), and at 24.8 to 36.2 mV at ff_hot, where 5 samples pass half the lobe and 10 fall below 6 times the noise (15 of 30 miss). The window there is only 1.14 to 1.18 wide in the samples, and would need a spread of about 3.5 %. A larger pair loads lm_pa2 through the coupling capacitors, and once the pair is large the reference (2 %) and the gain stage take over. A trim of the arm offset, which comes with the arming self-test, or a bipolar input pair are the next steps; the run stays in `signoff/pending`.
+- **Bench.** `arm_threshold` runs the whole receiver for the rms noise at the comparator input (.noise, 10 MHz to 1 GHz) and the first lobe of the 2 uA echo, read against the level before the echo, and a separate lm_bias, lm_pa2, lm_arm path loaded by lm_tcomp, fed with lobes of the lm_pa1 output's shape through copies of lm_pa1's loads. The depth is bisected 8 times. Stepping at 100 ps with `trtol=1` moves the threshold by 0.002 mV against a 5 ps step. It takes about 1.8 CPU minutes a corner.
+
 ## lm_tcomp
 
 - First cut (lvt L=0.35 diode loads, cross ratio 0.85, PMOS/NMOS mirror to a rail-to-rail node and plain inverters) had 285 ps of delay spread between a 0.12 V ramp and a clipped 0.5 V step. A slow crossing lags each pole by its time constant, while a saturated step recovers in about 0.7 of it, and the high-impedance output node had to slew 0.85 V. Fixed by a lower cross ratio (2/3), a single mirror stage, and a resistor-feedback inverter that holds the summing node at its trip point: 7 ps at tt, 40 to 55 ps at the other corners.
@@ -153,6 +163,19 @@ The block is drawn by `layout/lm_pa1.tcl` with the kit's device generators. The 
 - **Offset samples ran into their time-out.** With `lm_pa1` extracted, every finger is its own device and each DC point of the offset sweeps costs about 4.5 times as much as on schematics. On a loaded machine a sample took 10 to 12 CPU minutes, and the bench's 10-minute limit stopped most of the 30 samples of a whole run. The limit is back at the 30-minute default and the configuration doubles every time-out (`patience = 2`). The trimmed walk runs the same sweeps on the whole receiver, estimated at 25 CPU minutes a sample, so it moved to `make walk-trimmed` and stands in `signoff/pending`.
 - **Whole run after the sweep fix.** With `noopiter` and the shorter sweeps (the offset bench and the trimmed walk), a `.ci/run` of commit d258de6 on a clean clone took 1663 s on 8 cores, the receiver's spec group 1143 s of it and its three faults 491 s. Near the end of the spec group only `late_arm` at tt was seen running: its 46 runs go one after another in one command. The trimmed walk stays outside CI: `make walk-trimmed` took about 17 minutes on 8 cores (8 samples, each about 17 CPU minutes).
 - **Whole run with the model and the trim benches.** `.ci/run` of commit a1a9785 on a clean clone took 3435 s on 8 cores, against 1663 s before this work: the receiver's spec group 1972 s and its faults 1433 s, while a recorded run of two simulations and a low-priority model run shared the machine for most of it. The model bench takes 6 to 12 minutes a corner on two threads (its `lm_tia` raster and DC sweeps, `pa_dac`, and at tt the transistors' walk), and the fault `dac_msb_swap_model` runs it again at every corner, two corners at a time, which is most of the fault time. `late_arm` (15 minutes at tt, its runs one after another) is the other long stretch. A trim-only model bench for `model_trim` and its fault (the network linearised at rest, which is where a trim runs) would take off most of the fault time; it is not built.
+- **Start-up loads.** `startup` loaded every bias output with a 4/1 diode. Each output now feeds the bias diode of its own block, and `lm_arm` whole. The bias error stays below 1e-6 % at every corner, and the start-up device carries under 1e-12 nA at the end of the ramp, with a peak of 1 to 77 nA during it, which shows that the probe reads the device. The disconnected start-up device of `bias_startup_open` still gives 100 % at tt and ss_cold.
+- **Arm window with noise.** `arm_noise` gives a 2 uA echo with seeded noise at `in` of the input-referred spectrum of a normal-mode `.noise` run (1 MHz to 1 GHz, 7.97 mV rms at the comparator input), with its slow band as points 5 ns apart from time zero and its fast band at 0.25 ns from 45 ns before the echo. With ten seeds at tt, `cmp` rose up to 8 times after the mark while `arm` was high (44 in all), every echo was marked once, 4875 to 5045 ps after its onset (4917 ps without noise), and the first-edge latch gave no second `stop`. The injected noise over the 30 ns before the echo was 5.007 mV against 4.920 mV predicted, and the bench fails itself outside 0.8 to 1.25 of the prediction.
+
+### CI time with five corners
+
+A `signoff run --only spec` of commit 31a0533 at four corners took 259 CPU minutes (15,569 s user, on a machine shared with three other simulation jobs): `offset` 74, `model` 39, `late_arm` 27, `trim_noise` 25, `function` 25, `power_up` 21, `echo_pair` 17 and `noise` 10 CPU minutes, read from the processes of each run folder. A fifth corner adds a quarter to every corner bench, so each of the long benches was cut without changing its figures.
+
+- **Start-up file written under a running deck.** The model bench failed at ss_hot with "Pclm is not positive" from the kit's model check: its two streams of decks share a folder, each run rewrote `.spiceinit`, and a deck that started while the other truncated it ran without `ng_nomodcheck`. The file is now replaced whole, and only when it differs.
+- **Trip sweeps by Newton steps.** Every DC point of the trip sweeps costs a gmin stepping, and each code took 9 coarse points and 10 halvings. The first code still does, which gives the comparator input at the trip (the lm_pa2 output is linear there) and the slope of its coarse step. Every later code takes Newton steps on the comparator input from the line through the two trips before it, and two points half a resolution either side of the result bracket the trip as the halvings would, widened a resolution at a time if both lie on one side. About 4 points a code against 19: over six samples at ss_cold every code was the same and the trips lay within 4.6 uV of the halvings' (resolution 4.9 uV), at about 40 CPU s a sample. A Newton point is not written, because it can fall within the print precision of a bracket point, which `offset.py` refuses as a repeated input. `power_up` and `trim_noise` take their DC search from the same sweep (power_up at ss_cold: the same code, 167 against about 300 CPU s).
+- **`pa_dac`'s sweeps.** Each code runs only the 2 mV grid points around its crossings, from the line through the last two codes, about 102 points against 544. ngspice's `meas ... when` reads a crossing between a sweep's first two points from the next two and fails on a two-point sweep, so one more point runs below. The offsets stay the same to the last digit at all five corners and with the MSB fault, at 17 against 77 CPU s at tt.
+- **Trim-only model bench.** A trim holds the input network at rest, so `model_trim` runs only the rest levels, the chain (its wide sweep cut to +-40 mV), the comparator at 1 and 2 V/ns and `pa_dac`, and the model runs with `+lm_rx_trim_only`. Codes and residuals match the whole model bench at tt (0.485 mV) and ss_cold (0.407 mV), the MSB fault gives 6.44 and 6.13 mV, and it takes 70 to 100 CPU s a corner against 500 to 716 s for the whole model, which now runs at tt only.
+- **`late_arm` side by side.** Four consecutive targets planned from the same points all landed high (552, 525, 501 and 479 ps for targets of 500 to 350 ps) and left holes, so the leads are cut into four descending runs stepped side by side, and each echo lands next to the one above it as before. The bisection runs three points a round. The run takes 4 minutes on four cores against 11, at about the same CPU time. At ss_cold it found one echo marked late (lead -142.9 ps, `stop` 963 ps after its normal delay) that the single steps had passed over (see lm_tcomp).
+- **A shorter trim request in `trim_noise`.** With the request 1 us instead of 2 us after its 200 ns reset, two of the ten seeds stopped on a time reversal reported by d_cosim's Icarus shim (a step rejected after the logic had advanced, with `stop` toggling on the noise), so the bench keeps the datasheet's 2 us. Its ten trims take about 29 CPU minutes at tt, about half of it from the 5 ns points of the noise source, which double the time points of a run (146 against 68 CPU s for one trim without the noise).
 
 ## Crossed corners
 
