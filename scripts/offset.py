@@ -22,7 +22,8 @@ BUFFER_CELL = "sky130_fd_sc_hd__buf_4"
 # searched for them.
 LOG_FAILURES = re.compile(
     r"^[ \t]*error|\berror:|aborted|singular matrix|timestep too small|no convergence|"
-    r"is not available|gmin stepping failed|source stepping failed",
+    r"is not available|gmin stepping failed|source stepping failed|unable to open|"
+    r"mismatched xspice",
     re.IGNORECASE | re.MULTILINE,
 )
 

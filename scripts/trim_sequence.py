@@ -84,7 +84,7 @@ def run(workdir, header, netlist, vdd, timing, noise=None):
         ("@AMP@", f"{timing.echo_amplitude:.6e}"),
         ("@NOISE@", noise),
         ("@RECEIVER@", RECEIVER),
-        ("@LOGIC@", LOGIC),
+        ("@LOGIC@", LOGIC.name),
         ("@STEP@", "1n"),
         ("@STOP@", f"{timing.stop:.6e}"),
         ("@MAX_STEP@", "0.5u" if from_ramp else "10n"),
@@ -92,6 +92,11 @@ def run(workdir, header, netlist, vdd, timing, noise=None):
     )
     if not LOGIC.is_file():
         raise BenchError(f"{LOGIC} is missing, make rtl builds it")
+    # ngspice lowers the case of a model's string parameters, so the logic image is named from
+    # the run folder, where a link stands for it, and never by a path that may hold capitals.
+    link = workdir / LOGIC.name
+    if not link.is_symlink():
+        link.symlink_to(LOGIC)
     deck = offset.write_deck(workdir, header, netlist, DECK, tokens)
     trace = workdir / "trace.txt"
     trace.unlink(missing_ok=True)

@@ -194,3 +194,11 @@ def test_spiceinit_written_whole_and_kept_when_equal(tmp_path):
     offset.write_spiceinit(tmp_path)
     assert path.read_text() == offset.SPICEINIT
     assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_log_failures_catch_a_missing_logic_image():
+    log = ("Using SPARSE 1.3 as Direct Linear Solver\n"
+           "/tmp/run/build/lm_trim.vvp: Unable to open input file.\n"
+           "Instance: atrim   Message: Warning: mismatched XSPICE/co-simulator input counts: 10/0.\n")
+    assert offset.LOG_FAILURES.search(log)
+    assert not offset.LOG_FAILURES.search("No. of Data Rows : 5965\ntrim sequence done\n")
