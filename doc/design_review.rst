@@ -277,8 +277,11 @@ only the specification, the plan and the changed block (C3).
        from 32 mV (ss_cold) to 42 mV (ss_hot) with the pair's overdrive.
      - serious
      - Gain and decision stages at 8/0.5 (27 to 39 mV over 16 samples at
-       ss_cold). A threshold set by an explicit offset: not made.
-     - Pending (``arm-threshold`` in ``signoff/pending``).
+       ss_cold). Before the third cut the threshold came to an explicit
+       offset on the coupled gates from a Vbe and Delta-Vbe reference (V1).
+     - ``arm_threshold`` at every corner; the 30-sample runs of ``make
+       arm-mismatch`` miss at ss_cold and ff_hot and stand in
+       ``signoff/pending`` (``arm-mismatch``).
 
 
 Before the third cut
