@@ -2,6 +2,7 @@ lm_pa1 gain at 1 MHz with the lm_pa2 input pair as load
 
 .param vdd=1.8
 .include $ROOT/cells/lm_pa1.spice
+.include $ROOT/cells/lm_bias.spice
 
 * LM_PA2 INPUT STAND-IN
 * Its input pair and tail at the lm_pa2 sizes, drains on the supply.
@@ -14,7 +15,14 @@ itail tail vss 0.96m
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
-iib vdd ib 20u
+* The pair runs near weak inversion, so its gain follows its bias current, and the block gets that
+* current from the constant-gm bias (14 uA at ss_cold, 30 uA at ff_hot). An ideal 20 uA gave
+* 9.8 dB at ff_hot. The other outputs sink into 0.6 V, about the level of a block's diode.
+xbias vdd 0 ib_tia ib ib_pa2 ib_arm ib_tcomp lm_bias
+vib_tia ib_tia 0 0.6
+vib_pa2 ib_pa2 0 0.6
+vib_arm ib_arm 0 0.6
+vib_tcomp ib_tcomp 0 0.6
 
 * TIA OUTPUT LEVEL
 * The TIA's input device as a diode at its bias current, so the level follows the corner.

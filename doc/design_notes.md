@@ -54,6 +54,7 @@ The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from
 - Slow trim-mode settling at ss_cold (78 ns, with a 21 ns tail). Plain pfet switches see only about 1.1 V of Vsg at 1.62 V and -20 C, plus body effect, so they stay resistive. Fixed with pfet_01v8_lvt switches, 40/0.35 (52 ns to 1 %). pfet_01v8_lvt needs l >= 0.35, or ngspice stops with "incomplete or empty netlist".
 - ngspice: `let` vectors belong to the current plot, so a `while` counter is lost after the first analysis. Use `foreach` and store results in `const.` vectors. `meas` does not work on a noise plot, and `inoise_spectrum` is already in V/sqrt(Hz).
 - DAC step is PTAT. The step is 2 Iunit/gm and gm/Id follows 1/T in weak inversion, so it is 0.41 mV at -20 C and about 0.6 mV at 85 C, whatever the bias. The range at ss_cold is -6.6/+6.1 mV, which still covers the untrimmed spread (within +-2.3 mV over 30 samples).
+- **Gain row at ff_hot.** `pa1_ac` fed lm_pa1 an ideal 20 uA and gave 9.81 dB at ff_hot against the row's 11 to 15 dB. The pair runs near weak inversion, so its gain is Ib RL/(n UT), and the block gets its bias from the constant-gm lm_bias, 14.4 uA at ss_cold and 29.8 uA at ff_hot, which holds that product nearly flat. Fed from lm_bias, the bench gives 12.1, 11.7, 11.8, 12.4 and 12.3 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 12.0, 13.8, 12.2, 11.5 and 9.8 dB with the ideal source.
 
 ### Layout of lm_pa1
 
