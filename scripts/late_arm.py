@@ -17,6 +17,7 @@ REFERENCE_AMPLITUDE = 2e-6
 FLOOR_AMPLITUDE = 0.25e-6
 SEARCH_END = ONSET + 11e-9     # arm and the first crossing are over by then
 WINDOW_END = ONSET + 80e-9     # past the end of the widest arm window (ss_cold)
+ARM_CHECK = ONSET + 12e-9      # arm has risen by then if it rises at all
 PRINT_STEP = 2e-12
 MAX_STEP = 100e-12
 WORKERS = 4                    # ngspice runs at once
@@ -66,6 +67,8 @@ xtdc stop 0 0 vdd_buf vdd_buf tdc_in {buffer}
 .control
 set num_threads=1
 save v(arm) v(xrx.p2p) v(xrx.p2n) v(stop)
+* Nothing can mark once arm is low again, so the run ends there.
+stop when time > {arm_check:.4e} when v(arm) < {half:.4f}
 tran {print_step:.3e} {stop_time:.4e} 0 {max_step:.3e}
 wrdata {data} v(arm) v(xrx.p2p) v(xrx.p2n) v(stop)
 echo "late_arm run done"
@@ -114,6 +117,13 @@ def read_waves(path):
     if np.any(np.diff(time) <= 0) or np.any(np.abs(data[:, 2::2] - time[:, None]) > 1e-15):
         raise BenchError(f"{path} has columns out of step in time")
     return time, data[:, 1], data[:, 3] - data[:, 5], data[:, 7]
+
+
+def run_complete(time, arm, stop_time, vdd, arm_check=ARM_CHECK):
+    """A run is complete at its stop time, or once arm is low after arm_check."""
+    if time[-1] >= stop_time * (1 - 1e-6):
+        return True
+    return time[-1] >= arm_check and arm[-1] < 0.5 * vdd
 
 
 def echo_timing(time, arm, difference, stop, vdd, onset=ONSET):
@@ -289,7 +299,8 @@ class Runner:
             amplitude=amplitude, header=self.header, netlist=self.netlist, extra=self.extra,
             vdd=self.vdd, onset=ONSET, rise_end=ONSET + 1e-9, top_end=ONSET + 3e-9,
             fall_end=ONSET + 4e-9, root=ROOT, buffer=BUFFER_CELL, print_step=PRINT_STEP,
-            stop_time=stop_time, max_step=MAX_STEP, data=data))
+            stop_time=stop_time, max_step=MAX_STEP, data=data, arm_check=ARM_CHECK,
+            half=0.5 * self.vdd))
         log = self.workdir / f"{name}.log"
         (self.workdir / data).unlink(missing_ok=True)
         result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.workdir,
@@ -304,7 +315,7 @@ class Runner:
         if not re.search(r"^late_arm run done\s*$", text, re.MULTILINE):
             raise BenchError(f"the run did not finish, see {log}")
         time, arm, difference, stop = read_waves(self.workdir / data)
-        if time[-1] < stop_time * (1 - 1e-6):
+        if not run_complete(time, arm, stop_time, self.vdd):
             raise BenchError(f"{data} ends at {time[-1]:.3e} s")
         return echo_timing(time, arm, difference, stop, self.vdd)
 

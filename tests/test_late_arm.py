@@ -399,3 +399,21 @@ def test_interleave_runs_four_descending_runs_side_by_side():
     assert order[4:8] == pytest.approx([0.45e-9, 0.1e-9, -0.25e-9, -0.6e-9])
     assert order[-3:] == pytest.approx([0.2e-9, -0.15e-9, -0.5e-9])
     assert late_arm.interleave([3.0, 2.0, 1.0], 4) == [3.0, 2.0, 1.0]
+
+
+def test_run_complete_at_its_stop_time_whatever_arm_does():
+    time = np.linspace(0, 82e-9, 821)
+    assert late_arm.run_complete(time, np.full_like(time, 1.8), 82e-9, 1.8)
+
+
+def test_run_complete_once_arm_is_low_after_the_check():
+    time = np.linspace(0, 50e-9, 501)
+    arm = np.where((time > 4e-9) & (time < 49.9e-9), 1.8, 0.0)
+    assert late_arm.run_complete(time, arm, 82e-9, 1.8)
+
+
+def test_short_run_with_arm_high_or_before_the_check_fails():
+    time = np.linspace(0, 50e-9, 501)
+    assert not late_arm.run_complete(time, np.full_like(time, 1.8), 82e-9, 1.8)
+    early = np.linspace(0, 10e-9, 101)
+    assert not late_arm.run_complete(early, np.zeros_like(early), 82e-9, 1.8)
