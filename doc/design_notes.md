@@ -175,7 +175,7 @@ A `signoff run --only spec` of commit 31a0533 at four corners took 259 CPU minut
 - **Trip sweeps by Newton steps.** Every DC point of the trip sweeps costs a gmin stepping, and each code took 9 coarse points and 10 halvings. The first code still does, which gives the comparator input at the trip (the lm_pa2 output is linear there) and the slope of its coarse step. Every later code takes Newton steps on the comparator input from the line through the two trips before it, and two points half a resolution either side of the result bracket the trip as the halvings would, widened a resolution at a time if both lie on one side. About 4 points a code against 19: over six samples at ss_cold every code was the same and the trips lay within 4.6 uV of the halvings' (resolution 4.9 uV), at about 40 CPU s a sample. A Newton point is not written, because it can fall within the print precision of a bracket point, which `offset.py` refuses as a repeated input. `power_up` and `trim_noise` take their DC search from the same sweep (power_up at ss_cold: the same code, 167 against about 300 CPU s).
 - **`pa_dac`'s sweeps.** Each code runs only the 2 mV grid points around its crossings, from the line through the last two codes, about 102 points against 544. ngspice's `meas ... when` reads a crossing between a sweep's first two points from the next two and fails on a two-point sweep, so one more point runs below. The offsets stay the same to the last digit at all five corners and with the MSB fault, at 17 against 77 CPU s at tt.
 - **Trim-only model bench.** A trim holds the input network at rest, so `model_trim` runs only the rest levels, the chain (its wide sweep cut to +-40 mV), the comparator at 1 and 2 V/ns and `pa_dac`, and the model runs with `+lm_rx_trim_only`. Codes and residuals match the whole model bench at tt (0.485 mV) and ss_cold (0.407 mV), the MSB fault gives 6.44 and 6.13 mV, and it takes 70 to 100 CPU s a corner against 500 to 716 s for the whole model, which now runs at tt only.
-- **`late_arm` side by side.** Four consecutive targets planned from the same points all landed high (552, 525, 501 and 479 ps for targets of 500 to 350 ps) and left holes, so the leads are cut into four descending runs stepped side by side, and each echo lands next to the one above it as before. The bisection runs three points a round. The run takes 4 minutes on four cores against 11, at about the same CPU time. At ss_cold it found one echo marked late (lead -142.9 ps, `stop` 963 ps after its normal delay) that the single steps had passed over (see lm_tcomp). Each run now ends once `arm` is low again after 12 ns (`stop when`), since nothing can mark after that: at tt every figure stayed the same (56 runs, 30 echoes stepped, no late mark, leads -1137.9 to 495.5 ps) at 415 against about 1000 CPU s.
+- **`late_arm` side by side.** Four consecutive targets planned from the same points all landed high (552, 525, 501 and 479 ps for targets of 500 to 350 ps) and left holes, so the leads are cut into four descending runs stepped side by side, and each echo lands next to the one above it as before. The bisection runs three points a round. The run takes 4 minutes on four cores against 11, at about the same CPU time. At ss_cold it found one echo marked late (lead -142.9 ps, `stop` 963 ps after its normal delay) that the single steps had passed over (see lm_tcomp). Each run now ends once `arm` is low again after 12 ns (`stop when`), since nothing can mark after that: at tt every figure stayed the same (56 runs, 30 echoes stepped, no late mark, leads -1137.9 to 495.5 ps) at 415 against 698 CPU s (tt, both on a lightly loaded machine).
 - **A shorter trim request in `trim_noise`.** With the request 1 us instead of 2 us after its 200 ns reset, two of the ten seeds stopped on a time reversal reported by d_cosim's Icarus shim (a step rejected after the logic had advanced, with `stop` toggling on the noise), so the bench keeps the datasheet's 2 us. Its ten trims take about 29 CPU minutes at tt, about half of it from the 5 ns points of the noise source, which double the time points of a run (146 against 68 CPU s for one trim without the noise).
 
 ## Crossed corners
