@@ -2,6 +2,8 @@ lm_tcomp gate and first-edge latch with the cmp edge stepped across the rising a
 
 .param vdd=1.8
 .param period=20n
+.param fine=0
+.param lead=0
 .include $ROOT/cells/lm_tcomp.spice
 
 * SUPPLIES AND BIAS
@@ -10,8 +12,10 @@ vddl vddl 0 {vdd}
 iibt vddt ibt 20u
 
 * ARM
-* One arm pulse a window, 12 ns wide, through two logic inverters for a real edge.
-varm arm_in 0 pulse(0 {vdd} 20.5n 50p 50p 12n {period})
+* One arm pulse a window, 12 ns wide, through two logic inverters for a real edge. varmfine adds
+* the single arm edge of a fine window at 0.4 ns and is zero in the coarse run.
+varm arm_coarse 0 pulse(0 {vdd} 20.5n 50p 50p 12n {period})
+varmfine arm_in arm_coarse pwl(0 0 0.4n 0 0.45n {fine*vdd})
 xarm1 arm_in 0 0 vddl vddl arm_n0 sky130_fd_sc_hd__inv_2
 xarm2 arm_n0 0 0 vddl vddl arm sky130_fd_sc_hd__inv_2
 cwarm arm 0 30f
@@ -20,10 +24,11 @@ cwarm arm 0 30f
 * A ring of 6 ns period at +-30 mV: positive for 3 ns, negative for 3 ns, positive again.
 * The first crossing moves by 50 ps a window, from 0.6 ns before the arm edge to 0.55 ns after.
 * A periodic pulse source with a period of 20.05 ns stopped ngspice at ss_cold with a step of
-* 2.5e-23 s at one of its own edges, so the windows are written out.
+* 2.5e-23 s at one of its own edges, so the windows are written out. vringfine adds the crossing
+* of a fine window, lead after the middle of its arm edge, and is zero in the coarse run.
 .param vcm={vdd-0.45}
 vcm cm 0 {vcm}
-vring ring cm pwl(0 -15m
+vring ring_coarse cm pwl(0 -15m
 + 19.875n -15m 19.925n 15m 22.875n 15m 22.925n -15m 25.875n -15m 25.925n 15m 28.875n 15m 28.925n -15m
 + 39.925n -15m 39.975n 15m 42.925n 15m 42.975n -15m 45.925n -15m 45.975n 15m 48.925n 15m 48.975n -15m
 + 59.975n -15m 60.025n 15m 62.975n 15m 63.025n -15m 65.975n -15m 66.025n 15m 68.975n 15m 69.025n -15m
@@ -48,6 +53,7 @@ vring ring cm pwl(0 -15m
 + 440.925n -15m 440.975n 15m 443.925n 15m 443.975n -15m 446.925n -15m 446.975n 15m 449.925n 15m 449.975n -15m
 + 460.975n -15m 461.025n 15m 463.975n 15m 464.025n -15m 466.975n -15m 467.025n 15m 469.975n 15m 470.025n -15m
 + 481.025n -15m 481.075n 15m 484.025n 15m 484.075n -15m 487.025n -15m 487.075n 15m 490.025n 15m 490.075n -15m)
+vringfine ring ring_coarse pwl(0 0 {0.425n+lead-25p} 0 {0.425n+lead+25p} {fine*30m})
 eneg neg cm ring cm -1
 rsp ring inp 1k
 rsn neg inn 1k
@@ -62,10 +68,33 @@ xload stop 0 0 vddl vddl stop_load sky130_fd_sc_hd__buf_4
 .control
 set num_threads=1
 save v(arm) v(xtcomp.cmp) v(stop) v(vddt) v(xtcomp.arm_buf) v(xtcomp.enable) v(xtcomp.arm_n)
+
+* RESULTS OF EVERY WINDOW
+* Windows 0 to 23 are the coarse sweep and the rest the fine windows. These vectors are made
+* before the first run so that they outlive its plot.
+let coarse = 24
+let halvings = 6
+let fines = 7
+let fine_step_ps = 0.5
+let windows = coarse + fines
+let arm_rise = vector(windows)*0
+let cmp_rise = vector(windows)*0
+let stop_rise = vector(windows)*0
+let stop_edges = vector(windows)*0
+let window_lead = vector(windows)*0
+let reset_delay_ps = 0
+let enable_delay_ps = 0
+let close_delay_ps = 0
+let half = 0
+let lead_blocked = 0
+let lead_taken = 0
+let boundary_found = 0
+let window = 0
+let w_start = 0
+let w_end = 0
+
+* COARSE RUN
 tran 5p 500n 0 20p
-let va = v(arm)
-let vc = v(xtcomp.cmp)
-let vs = v(stop)
 let half = mean(v(vddt))/2
 
 * GATE TIMING
@@ -77,69 +106,174 @@ meas tran t_close when v(xtcomp.arm_n)=$&half fall=1
 let reset_delay_ps = 1e12*(t_reset - t_arm)
 let enable_delay_ps = 1e12*(t_enable - t_arm)
 let close_delay_ps = 1e12*(t_close - t_arm)
-print reset_delay_ps enable_delay_ps close_delay_ps
 
 * EDGE SEARCH
-* Window k runs from 20 ns + k*period, with its arm edge near 0.5 ns into it.
-let windows = 24
-let arm_rise = vector(windows)*0
-let cmp_rise = vector(windows)*0
-let stop_rise = vector(windows)*0
-let stop_edges = vector(windows)*0
+* Window k runs from 20 ns + k*period, with its arm edge near 0.5 ns into it. Each rising
+* crossing is interpolated between the two points around it; a window without one keeps zero.
 let n = length(time)
-let i = 1
-while i < n
-  let t0 = time[i-1]
-  let t1 = time[i]
-  let k = floor((t1 - 20n)/20n)
-  if k >= windows
-    let k = -1
+let t0 = time[0,n-2]
+let t1 = time[1,n-1]
+let a0 = v(arm)[0,n-2]
+let a1 = v(arm)[1,n-1]
+let c0 = v(xtcomp.cmp)[0,n-2]
+let c1 = v(xtcomp.cmp)[1,n-1]
+let s0 = v(stop)[0,n-2]
+let s1 = v(stop)[1,n-1]
+let arm_up = (a0 lt half)*(a1 ge half)
+let cmp_up = (c0 lt half)*(c1 ge half)
+let stop_up = (s0 lt half)*(s1 ge half)
+let arm_at = t0 + (half - a0)*(t1 - t0)/((a1 - a0)*arm_up + 1 - arm_up)
+let cmp_at = t0 + (half - c0)*(t1 - t0)/((c1 - c0)*cmp_up + 1 - cmp_up)
+let stop_at = t0 + (half - s0)*(t1 - t0)/((s1 - s0)*stop_up + 1 - stop_up)
+let k = 0
+while k < coarse
+  let w_start = 20n + k*20n
+  let w_end = w_start + 20n
+  let inside = (t1 ge w_start)*(t1 lt w_end)
+  let found = arm_up*inside
+  let first = vecmin(arm_at*found + 1 - found)
+  if first < 1
+    let arm_rise[k] = first
   end
-  if k >= 0
-    if va[i-1] < half
-      if va[i] >= half
-        if arm_rise[k] = 0
-          let arm_rise[k] = t0 + (half - va[i-1])*(t1 - t0)/(va[i] - va[i-1])
-        end
-      end
-    end
-    if vc[i-1] < half
-      if vc[i] >= half
-        if cmp_rise[k] = 0
-          let cmp_rise[k] = t0 + (half - vc[i-1])*(t1 - t0)/(vc[i] - vc[i-1])
-        end
-      end
-    end
-    if vs[i-1] < half
-      if vs[i] >= half
-        let stop_edges[k] = stop_edges[k] + 1
-        if stop_rise[k] = 0
-          let stop_rise[k] = t0 + (half - vs[i-1])*(t1 - t0)/(vs[i] - vs[i-1])
-        end
-      end
-    end
+  let found = cmp_up*inside
+  let first = vecmin(cmp_at*found + 1 - found)
+  if first < 1
+    let cmp_rise[k] = first
   end
-  let i = i + 1
+  let found = stop_up*inside
+  let first = vecmin(stop_at*found + 1 - found)
+  if first < 1
+    let stop_rise[k] = first
+  end
+  let stop_edges[k] = floor(mean(found)*length(found) + 0.5)
+  let window_lead[k] = -0.625n + k*50p
+  let k = k + 1
+end
+
+* COARSE BOUNDARY
+* The fine windows go into the gap between the last blocked and the first taken coarse window.
+* Without one blocked window followed at once by one taken window, nothing is placed and the
+* deck counts one late window, so that a moved boundary cannot pass unseen.
+let k = 1
+while k < coarse
+  let before = stop_edges[k-1]
+  let after = stop_edges[k]
+  if before = 0 & after = 1
+    if boundary_found = 0
+      let lead_blocked = window_lead[k-1]
+      let lead_taken = window_lead[k]
+    end
+    let boundary_found = boundary_found + 1
+  end
+  let k = k + 1
+end
+destroy all
+
+* HALVINGS
+* A single edge from rest crosses the boundary a few ps away from the coarse windows, whose ring
+* has a history, so the gap is first widened by 5 ps on each side. Six runs of one arm edge and
+* one crossing then halve it to 0.9 ps. They only place the fine windows: a run with any stop
+* edge within 1.5 ns of the crossing counts as taken.
+let lead_blocked = lead_blocked - 5p
+let lead_taken = lead_taken + 5p
+let j = 0
+while j < halvings
+  if boundary_found = 1
+    let lead_now = (lead_blocked + lead_taken)/2
+    let tstop = 0.425n + lead_now + 1.5n
+    alterparam fine = 1
+    alterparam lead = $&lead_now
+    reset
+    tran 2p $&tstop 0 2p
+    if vecmax(v(stop)) < half
+      let lead_blocked = lead_now
+    else
+      let lead_taken = lead_now
+    end
+    destroy all
+  end
+  let j = j + 1
+end
+
+* FINE WINDOWS
+* Seven windows step by 0.5 ps across the halved gap, each its own run with a largest step of
+* 2 ps to 3.5 ns after the crossing.
+let j = 0
+while j < fines
+  if boundary_found = 1
+    let window = coarse + j
+    let window_lead[window] = (lead_blocked + lead_taken)/2 + (j - (fines - 1)/2)*fine_step_ps*1p
+    let lead_now = window_lead[window]
+    let tstop = 0.425n + lead_now + 3.5n
+    alterparam fine = 1
+    alterparam lead = $&lead_now
+    reset
+    tran 2p $&tstop 0 2p
+    let n = length(time)
+    let t0 = time[0,n-2]
+    let t1 = time[1,n-1]
+    let a0 = v(arm)[0,n-2]
+    let a1 = v(arm)[1,n-1]
+    let c0 = v(xtcomp.cmp)[0,n-2]
+    let c1 = v(xtcomp.cmp)[1,n-1]
+    let s0 = v(stop)[0,n-2]
+    let s1 = v(stop)[1,n-1]
+    let found = (a0 lt half)*(a1 ge half)
+    let first = vecmin((t0 + (half - a0)*(t1 - t0)/((a1 - a0)*found + 1 - found))*found + 1 - found)
+    if first < 1
+      let arm_rise[window] = first
+    end
+    let found = (c0 lt half)*(c1 ge half)
+    let first = vecmin((t0 + (half - c0)*(t1 - t0)/((c1 - c0)*found + 1 - found))*found + 1 - found)
+    if first < 1
+      let cmp_rise[window] = first
+    end
+    let found = (s0 lt half)*(s1 ge half)
+    let first = vecmin((t0 + (half - s0)*(t1 - t0)/((s1 - s0)*found + 1 - found))*found + 1 - found)
+    if first < 1
+      let stop_rise[window] = first
+    end
+    let stop_edges[window] = floor(mean(found)*length(found) + 0.5)
+    destroy all
+  end
+  let j = j + 1
 end
 
 * VERDICTS
 * Taken: one stop edge within 1 ns of the first cmp edge. Blocked: no stop edge. Anything else,
-* a later edge or a second one, is late. A window without its arm or cmp edge counts as late.
+* a later edge or a second one, is late. A window without its arm or cmp edge counts as late,
+* and so do fine windows that are all blocked or all marked, since they missed the boundary.
 let gate_taken = 0
 let gate_blocked = 0
 let gate_late = 0
+let fine_blocked = 0
+let fine_marked = 0
 let skew_last_blocked_ps = -1e5
 let skew_first_taken_ps = 1e5
 let delay_min_ps = 1e5
 let delay_max_ps = -1e5
+if boundary_found = 1
+  let last = windows
+else
+  let last = coarse
+  let gate_late = 1
+  echo "no single blocked-to-taken step in the coarse sweep, fine windows not placed"
+end
 let k = 0
-while k < windows
+while k < last
   let skew = 1e12*(cmp_rise[k] - arm_rise[k])
   let delay = 1e12*(stop_rise[k] - cmp_rise[k])
   let found = arm_rise[k]*cmp_rise[k]
   if found = 0
     let gate_late = gate_late + 1
   else
+    if k >= coarse
+      if stop_edges[k] = 0
+        let fine_blocked = fine_blocked + 1
+      else
+        let fine_marked = fine_marked + 1
+      end
+    end
     if stop_edges[k] = 0
       let gate_blocked = gate_blocked + 1
       if skew > skew_last_blocked_ps
@@ -166,9 +300,17 @@ while k < windows
   end
   let k = k + 1
 end
+if boundary_found = 1
+  if fine_blocked = 0 | fine_marked = 0
+    let gate_late = gate_late + 1
+    echo "the fine windows do not straddle the boundary"
+  end
+end
 let gate_delay_excess_ps = delay_max_ps - delay_min_ps
+let boundary_gap_ps = skew_first_taken_ps - skew_last_blocked_ps
+print reset_delay_ps enable_delay_ps close_delay_ps
 print gate_late gate_taken gate_blocked
-print skew_last_blocked_ps skew_first_taken_ps
+print skew_last_blocked_ps skew_first_taken_ps boundary_gap_ps
 print delay_min_ps gate_delay_excess_ps
 .endc
 .end
