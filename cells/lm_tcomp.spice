@@ -55,7 +55,7 @@ xpass late enable vss vss vdd vdd pass sky130_fd_sc_hd__and2b_1
 * 1.62 V, -20 C, because their hvt PMOS are barely on at mid-rail. This lvt pair settles in
 * under 30 ps there.
 xma0 cmp_won_n pass_won_n cmp_tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xma1 cmp_tail cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, so the cross pair alone sets the pace
+xma1 cmp_tail cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ wide, so the cross pair sets the pace, but it loads cmp
 xma2 cmp_won_n pass_won_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma3 cmp_won_n cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xma4 pass_won_n cmp_won_n pass_tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -78,7 +78,7 @@ xmm1 mark_n cmp_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as
 xmm2 mark_n pass_won vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmm3 mark_n pass_won mark_s vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmm4 mark_s cmp_delayed mark_t vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmm5 mark_t cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmm5 mark_t cmp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HIT LATCH
 * Set by mark_n only, so later ring edges cannot clear it. disarm clears it at once, and arm_buf
@@ -95,8 +95,10 @@ xmh8 hit_n hit hit_r vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 
 xmh9 hit_r arm_buf vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TRIM BYPASS AND DRIVER
-xbypass hit cmp trim vss vss vdd vdd stop_n sky130_fd_sc_hd__mux2i_1
-xdrive stop_n vss vss vdd vdd stop sky130_fd_sc_hd__inv_2
+* The arbiter and the mark gate load cmp by about 10 fF and slow its edge by some 25 ps at tt.
+* Two fast stages here win that back, so a mark keeps the delay it had with the flop.
+xbypass hit cmp trim vss vss vdd vdd stop_n sky130_fd_sc_hd__mux2i_2
+xdrive stop_n vss vss vdd vdd stop sky130_fd_sc_hd__inv_4
 
 * WIRE LOADS
 cw1 da vss 5f
