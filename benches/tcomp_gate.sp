@@ -65,6 +65,12 @@ vtrim trim 0 0
 xtcomp vddt 0 inp inn arm trim stop ibt lm_tcomp
 xload stop 0 0 vddl vddl stop_load sky130_fd_sc_hd__buf_4
 
+* STEP CONTROL
+* At the default trtol of 7 the coarse run stopped at ss_hot with a step of 2.5e-23 s at the end
+* of a falling ring edge, as the earlier cell did at the same edge. A tighter trtol steps
+* through it and adds under 1 % of points.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(arm) v(xtcomp.cmp) v(stop) v(vddt) v(xtcomp.arm_buf) v(xtcomp.enable) v(xtcomp.arm_n)
