@@ -96,7 +96,7 @@ xmh9 hit_r arm_buf vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 
 * TRIM BYPASS AND DRIVER
 * The arbiter and the mark gate load cmp by about 10 fF and slow its edge by some 25 ps at tt.
-* Two fast stages here win that back, so a mark keeps the delay it had with the flop.
+* Two fast stages here win that back.
 xbypass hit cmp trim vss vss vdd vdd stop_n sky130_fd_sc_hd__mux2i_2
 xdrive stop_n vss vss vdd vdd stop sky130_fd_sc_hd__inv_4
 
