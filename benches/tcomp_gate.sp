@@ -104,7 +104,8 @@ tran 5p 500n 0 20p
 let half = mean(v(vddt))/2
 
 * GATE TIMING
-* From the first arm edge to the flop's reset input, to enable and to the closing of the latch.
+* From the first arm edge to arm_buf, which releases the hit latch, to enable and to the closing
+* of the block latch.
 meas tran t_arm when v(arm)=$&half rise=1
 meas tran t_reset when v(xtcomp.arm_buf)=$&half rise=1
 meas tran t_enable when v(xtcomp.enable)=$&half rise=1
