@@ -105,9 +105,19 @@ Third cut: a threshold from a flat offset. The echo lobe at the lm_pa2 output is
 - **First edge lost at the arm edge.** The block latch closed about 40 ps after `arm`, but the flop left reset only after `arm_buf` (a buf_1 on 10 fF, 179 ps at tt and 334 ps at ss_cold) and its own recovery. A `cmp` edge in between was neither blocked nor taken, and `stop` came at the next ring edge. `tcomp_gate` on the first cut has one such window at tt (`cmp` 96 ps before `arm`) and two at ss_cold (129 and 78 ps before). `late_arm` on the first cut at ss_cold marks 4 of 27 echoes late, two of them at the next ring edge 7.7 ns later. At tt the window lies between two of its echoes (leads of -299 and -357 ps), and `late_arm` misses it there.
 - **A later latch alone still marks late.** The flop takes an edge that comes while it leaves reset, but gives `hit` only at the reset release. With only the latch's closing delayed (a dlygate4sd3), no edge was lost, but such a `stop` was up to 90 ps late at tt and 220 ps at ss_cold in a block sweep, and the first cut's own `stop` comes up to 169 ps (tt) and 278 ps (ss_cold) late in `tcomp_gate`. The fix holds the flop's D input (`pass`) low until `enable`, a dlygate4sd1 after `arm`, so that such an edge is refused, and closes the latch a clkdlybuf4s50 after `enable`, so that a refused edge is always blocked. `tcomp_gate` now gives `enable` at 156 ps and the closing at 560 ps after `arm` at tt (291 and 959 ps at ss_cold). It blocks every edge up to 257 ps after `arm` and takes every edge from 308 ps on at tt (427 and 477 ps at ss_cold), at most 1 ps (21 ps at ss_cold) later than a normal mark.
 - **dlygate4sd3 does not track the corners.** It gave 420 ps at tt, 409 ps at ss_cold and 273 ps at ff_cold, against 428, 742 and 292 ps for clkdlybuf4s50 and 141, 277 and 90 ps for dlygate4sd1 (arm edge to output, 30 fF on `arm`).
-- **Hold once taken.** Now that the latch can close after the flop has taken an edge, `late` may rise with `hit` already set, and the next ring edge would clock a zero. `pass` therefore also takes `stop`. Taking `hit` instead added 15 ps to every mark, because it loads the flop's weak output. Taking `stop` adds 4 ps to every delay of `walk` at tt, and the walk itself is unchanged (195.5 ps).
+- **Hold once taken.** With the first-edge flop, `late` could rise with `hit` already set, and the next ring edge would have clocked a zero, so `pass` also took `stop`. The hit latch of the third cut is set by `mark_n` only, so later ring edges cannot clear it, and `pass` no longer takes `stop`.
 - **Early echoes.** An echo whose `cmp` rose more than its high time (about 3 ns, the ring at the comparator is near 150 MHz) less the closing delay before `arm` is still marked at the next ring edge, as in the first cut with 40 ps. `late_arm` stepped `arm` to at most 0.86 ns after the crossing, well short of that.
 - **Arming after the crossing is blocked.** Near-threshold echoes whose `arm` rises more than about 0.1 ns after their crossing were mostly marked by the first cut and are now blocked, because their `cmp` rises before `enable`. In `late_arm` they lie within 0.1 nA (tt) and 0.25 nA (ss_cold) of the amplitude below which the echo no longer arms.
+
+Third cut: an arbiter in place of the first-edge flop. Figures are from `tcomp_gate` and `late_arm` (schematic of lm_tcomp, lm_tia and lm_pa1 extracted in `late_arm`).
+
+- **Late mark at the boundary.** `late_arm` at ss_cold marked one echo late (lead -142.9 ps, `stop` 6.436 ns after onset against 5.473 ns). `pass` rose about 35 ps before `cmp`, so the dfrtp_1 sat at its setup boundary. A cross-coupled pair of the kit's flop sizes regenerates with a time constant of 490 ps at ss, 1.62 V, -20 C, because its hvt PMOS is barely on at mid-rail, while an lvt pair does the same in 23 to 28 ps. Bisected to the blocked-to-taken boundary (lm_tcomp alone, 2 ps step), the flop's mark came 56 ps late 10 ps from the boundary, 572 ps late at 1 ps and 2.0 ns late at the simulator's floor at ss_cold (14, 70 and 292 ps at tt).
+- **First attempt, a clocked StrongARM sampler.** `cmp` clocked an lvt StrongARM with `pass` and its complement at the inputs, feeding a set-only latch. At ss_cold a mark came 130 ps late 10 ps from the boundary, 390 ps late at 1 ps and 2.2 ns late at the floor. `pass` switches during the evaluation, the side whose input turns off loses its path to ground, and both outputs settle near 0.8 V. A variant with a fixed reference current took 265 ps to decide even with `pass` long high.
+- **Second attempt, an arbiter alone.** An lvt NAND mutex decides whether `pass` or `cmp` rose first, and a filter fed from the other side gives `pass_won` only once the race is settled. The race settles with a time constant near 28 ps, but a mark still came 98 ps late 10 ps from the boundary and 299 ps late at the floor at ss_cold, because a close race also waits for the mutex, the winner's recovery and the filter while a normal mark does not.
+- **Third attempt, kept: the arbiter with the mark held for `cmp_delayed`.** The set gate of the hit latch also waits for `cmp` through a dlymetal6s2s (105 ps at tt, 184 ps at ss_cold), about as long as the arbiter takes to settle a race of a few ps, so a narrowly won edge comes with the normal delay. `cmp` itself stays in the gate, so `pass` winning as `cmp` falls marks nothing. Bisected at a 2 ps step, a mark is at most 8 ps late 10 ps from the boundary, 27 to 72 ps late at 1 ps and 110 to 222 ps late at the floor over the five corners. At 56 to 62 ps per decade of distance, a mark would be 250 ps late only within about 1 fs of the boundary at the ss corners. No form removes metastability, it only narrows the window.
+- **`cmp` loaded by the arbiter.** The request devices and the mark gate load `cmp` by about 10 fF, which slowed the comparator output by 26 ps at tt. A wider comparator output inverter won it back but raised `comp_tran`'s tcomp_walk from 32 to 56 ps. The driver is now a mux2i_2 and an inv_4 in place of a mux2_1 and a buf_2, and the input crossing to `stop` moves by -38 to +4.3 ps over the corners (tcomp_walk 37.3 ps, `walk` at tt 223.9 ps).
+- **`tcomp_gate` could not see the late window.** Its 50 ps steps rarely land within a few ps of the boundary. From the coarse run's blocked-to-taken step, the deck now halves the gap six times and runs seven windows 0.5 ps apart, each its own run at a 2 ps step, and counts a late window if it finds no single boundary or the fine windows do not straddle it. On the flop it finds three late windows at ss_cold (`cmp` 445.5 to 446.5 ps after `arm`); on the arbiter none at any of the five corners. The boundary now lies 297 ps after `arm` at tt and 527 ps at ss_cold, still 250 to 410 ps before the block latch closes. The coarse run stopped at ss_hot with a step of 2.5e-23 s at the end of a falling ring edge, with the flop too; trtol = 1 steps through it.
+- **`late_arm` on the arbiter.** No late mark at tt (44 echoes stepped) or ss_cold (29), and the echo at lead -142.9 ps at ss_cold is now blocked.
 
 ## lm_bias
 
