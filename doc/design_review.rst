@@ -211,7 +211,11 @@ second cut. The findings and what covers them:
      - ``tcomp_gate`` (the block alone, first ``cmp`` edge stepped across
        ``arm``) and ``late_arm`` (whole receiver, arm lead stepped from -0.8
        to +0.5 ns), both at tt and ss_cold. On the first cut ``late_arm``
-       gave four late marks at ss_cold.
+       gave four late marks at ss_cold. Before the third cut its echoes,
+       stepped side by side, found one more at ss_cold, where the flop sat
+       at its setup boundary; an lvt arbiter replaced the flop, and
+       ``tcomp_gate`` now steps 0.5 ps windows across the boundary (tt,
+       ss_cold, ff_hot in CI).
    * - T6
      - The new rows as first written add 230 to 350 CPU minutes.
      - serious
