@@ -241,6 +241,16 @@ def fake_ngspice(tmp_path, log_text, code=0, data=None):
     return folder
 
 
+def runner_with(tmp_path, monkeypatch, folder):
+    """A Runner whose ngspice is the stand-in in folder, with no models and a stub buffer."""
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {late_arm.BUFFER_CELL} A VGND VNB VPB VPWR X\n.ends\n")
+    return late_arm.Runner(header, netlist, tmp_path, VDD)
+
+
 @pytest.mark.parametrize("log_text, code", [
     ('echo "late_arm run done"', 0),
     ("Error: unknown subckt\nlate_arm run done", 0),
@@ -248,25 +258,13 @@ def fake_ngspice(tmp_path, log_text, code=0, data=None):
     ("late_arm run done", 1),
 ])
 def test_failed_simulation_fails(tmp_path, monkeypatch, log_text, code):
-    folder = fake_ngspice(tmp_path, log_text, code)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(f".subckt {late_arm.BUFFER_CELL} A VGND VNB VPB VPWR X\n.ends\n")
-    runner = late_arm.Runner(header, netlist, tmp_path, VDD)
+    runner = runner_with(tmp_path, monkeypatch, fake_ngspice(tmp_path, log_text, code))
     with pytest.raises(late_arm.BenchError):
         runner.echo(1e-6, late_arm.SEARCH_END)
 
 
 def test_run_without_data_fails(tmp_path, monkeypatch):
-    folder = fake_ngspice(tmp_path, "late_arm run done")
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(f".subckt {late_arm.BUFFER_CELL} A VGND VNB VPB VPWR X\n.ends\n")
-    runner = late_arm.Runner(header, netlist, tmp_path, VDD)
+    runner = runner_with(tmp_path, monkeypatch, fake_ngspice(tmp_path, "late_arm run done"))
     with pytest.raises(late_arm.BenchError, match="missing"):
         runner.echo(1e-6, late_arm.SEARCH_END)
 
@@ -373,13 +371,7 @@ def counting_ngspice(tmp_path, data):
 
 
 def test_echoes_run_side_by_side_in_order(tmp_path, monkeypatch):
-    folder = counting_ngspice(tmp_path, CASE)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(f".subckt {late_arm.BUFFER_CELL} A VGND VNB VPB VPWR X\n.ends\n")
-    runner = late_arm.Runner(header, netlist, tmp_path, VDD)
+    runner = runner_with(tmp_path, monkeypatch, counting_ngspice(tmp_path, CASE))
     amplitudes = [1e-6 + 1e-9 * k for k in range(7)]
     timings = runner.echoes(amplitudes, late_arm.SEARCH_END)
     assert len(timings) == 7 and runner.count == 7
