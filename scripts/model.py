@@ -45,8 +45,9 @@ EXPECTED = re.compile(r"^Error: measure\s+t_(rise|fall|stop|clear)\b.*$", re.IGN
 
 # DECKS
 
-def fill(template, workdir, tokens):
-    """The template with every token replaced; a token left over or missing fails."""
+def fill(template, workdir, tokens, name=None):
+    """The template with every token replaced, written as name (the template's own name unless
+    given); a token left over or missing fails."""
     text = template.read_text()
     for token, value in tokens.items():
         if token not in text:
@@ -55,7 +56,7 @@ def fill(template, workdir, tokens):
     left = re.search(r"@[A-Z_]+@", text)
     if left:
         raise BenchError(f"{template.name} keeps {left.group(0)}")
-    path = workdir / template.name
+    path = workdir / (name or template.name)
     path.write_text(text)
     return path
 
@@ -481,12 +482,13 @@ def chain_run(workdir, common, stdcells, rest_out, wide=CHAIN_WIDE):
     return chain_tables(workdir), float(np.median(load(workdir / "chain_fine.txt", 4)[:, 3]))
 
 
-def comparator_run(workdir, common, stdcells, common_mode, slopes=SLOPES):
+def comparator_run(workdir, common, stdcells, common_mode, slopes=SLOPES, name=None):
+    """Delay of stop over DEPTHS and slopes; a name of its own lets runs share the folder."""
     tokens = dict(common, **{"@STDCELLS@": stdcells, "@COMMON@": f"{common_mode:.6f}",
                              "@DEPTHS@": " ".join(f"{d:g}" for d in DEPTHS),
                              "@SLOPES@": " ".join(f"{s:g}" for s in slopes)})
     tokens.pop("@WORK@")
-    text = run_deck(fill(BENCHES / "model_comparator.sp", workdir, tokens), workdir, "points written")
+    text = run_deck(fill(BENCHES / "model_comparator.sp", workdir, tokens, name), workdir, "points written")
     return comparator_table(text, slopes)
 
 

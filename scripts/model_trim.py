@@ -3,6 +3,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import (DEPTHS, TRIM_OFFSETS_MV, chain_run, comparator_run, dac_run,  # noqa: E402
                    model_trim, rest_levels, trim_residuals, write_parameters)
@@ -29,12 +31,6 @@ def trim_parameters(path, rest_in, rest_out, chain, delay_grid, dac):
     write_parameters(path, scalars, vectors, dict(delay=delay_grid))
 
 
-def chain_and_comparator(workdir, common, stdcells, rest_out):
-    chain, common_mode = chain_run(workdir, common, stdcells, rest_out, TRIM_WIDE)
-    delay_grid, _ = comparator_run(workdir, common, stdcells, common_mode, TRIM_SLOPES)
-    return chain, delay_grid
-
-
 def main():
     try:
         header = Path(environment("SIGNOFF_HEADER"))
@@ -46,13 +42,18 @@ def main():
         common = {"@HEADER@": header, "@NETLIST@": netlist, "@WORK@": workdir}
 
         # BLOCK RUNS
-        # The chain is driven about the rest level of out, and the DAC runs beside it.
+        # The chain is driven about the rest level of out, and the DAC runs beside it. The
+        # comparator runs at its common mode from the chain, one deck a slope side by side; each
+        # point of its deck is a run of its own, so the split leaves every delay as it was.
         rest_in, rest_out = rest_levels(workdir, common)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            first = pool.submit(chain_and_comparator, workdir, common, stdcells, rest_out)
-            second = pool.submit(dac_run, workdir, header, netlist, stdcells)
-            chain, delay_grid = first.result()
-            dac = second.result()
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            dac_job = pool.submit(dac_run, workdir, header, netlist, stdcells)
+            chain, common_mode = chain_run(workdir, common, stdcells, rest_out, TRIM_WIDE)
+            slope_jobs = [pool.submit(comparator_run, workdir, common, stdcells, common_mode, [slope],
+                                      f"model_comparator_{k}.sp")
+                          for k, slope in enumerate(TRIM_SLOPES)]
+            delay_grid = np.vstack([job.result()[0] for job in slope_jobs])
+            dac = dac_job.result()
 
         # TRIM
         parameters = workdir / "lm_rx_trim.txt"

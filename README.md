@@ -16,54 +16,64 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 
 ## Results
 
-Second cut, with the model, the trim logic's bench and flow, and the integrator's benches. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit a1a9785 with an empty HOME (run B of the datasheet), green in 3435 s on 8 cores. The receiver's `signoff run` ended `SIGNOFF OPEN` with only `model_walk` open and its four planted faults caught, and both drawn blocks `SIGNOFF PASS`. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots.
+Second cut, with the model, the trim logic's bench and flow, the integrator's benches and the arming threshold set by an explicit offset. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit bebb626 with an empty HOME (run D of the datasheet), green in 2955 s on 8 cores with 319 CPU minutes (user and system) on a machine about 1.6 times slower than the one that landed the same commit in 1803 s; later commits reorder the runs and split one deck without changing a figure (design notes, CI time with five corners). The receiver's `signoff run` ended `SIGNOFF OPEN` with its four planted faults of every run caught and three rows open, each in `signoff/pending`: `model_walk`, and at ff_hot `clamp_p_rest` and `power_up_echo`. Both drawn blocks ended `SIGNOFF PASS`. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots.
 
-| Row | Specification | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Echoes marked after a trim (2 mA, 63 uA, 2 uA) | 3 | 3 | 3 | 3 | 3 | `function` |
-| Walk, 2 uA to 2 mA | at most 250 ps | 197 ps | 198 ps | 210 ps | 186 ps | `walk` |
-| Walk, 2 uA to 20 mA (stretch) | at most 250 ps | 2234 ps | | | | `walk` (missed; the 20 mA echo is marked about 2 ns late) |
-| Noise at the comparator input over peak transimpedance | at most 150 nA | 98 nA | 92 nA | 113 nA | 92 nA | `noise` (.noise estimate) |
-| Jitter at 2 uA | at most 200 ps | 49 ps | 45 ps | 56 ps | 48 ps | `noise` |
-| Residual offset after trim, worst of 30 samples | at most 1.5 mV | | 0.58 mV | | | `offset` |
-| Offset before trim, worst of 30 samples (reported) | | | 4.55 mV | | | `offset` |
-| Supply current, idle | at most 17.6 mA | 6.73 mA | | | | `supply` |
-| Bias error 2 us after a 10 us ramp | at most 2 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | `startup` |
-| TIA phase margin, 1.5 pF at the input | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | `loop` |
-| Model against transistors, walk | at most 40 ps | 52 ps | | | | `model` (missed, pending with three attempts) |
-| Trim logic bench failures | 0 | 0 of 167 checks | | | | `logic` |
-| Routed trim logic: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | `flow` |
+| Row | Specification | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| Echoes marked after a trim (2 mA, 63 uA, 2 uA) | 3 | 3 | 3 | 3 | 3 | 3 | `function` |
+| Walk, 2 uA to 2 mA (13 amplitudes, four a decade) | at most 250 ps | 224 ps | 210 ps | 213 ps | 224 ps | 233 ps | `walk` |
+| Walk, 2 uA to 20 mA (stretch) | at most 250 ps | 2239 ps | 2219 ps | 2292 ps | 2057 ps | 2023 ps | `walk` (missed; the 20 mA echo is marked about 2 ns late) |
+| Noise at the comparator input over peak transimpedance | at most 150 nA | 98 nA | 92 nA | 114 nA | 92 nA | 132 nA | `noise` (.noise estimate) |
+| Jitter at 2 uA | at most 200 ps | 49 ps | 45 ps | 56 ps | 48 ps | 66 ps | `noise` |
+| Residual offset after trim, worst of 30 samples | at most 1.5 mV | | 0.58 mV | | | | `offset` |
+| Offset before trim, worst of 30 samples (reported) | | | 4.55 mV | | | | `offset` |
+| Supply current, idle | at most 17.6 mA | 6.76 mA | | | | | `supply` |
+| Bias error 2 us after a 10 us ramp | at most 2 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | `startup` |
+| TIA phase margin, 1.5 pF at the input | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | 118 deg | `loop` |
+| Model against transistors, walk (13 amplitudes) | at most 40 ps | 55 ps | | | | | `model` (missed, pending with three attempts) |
+| Trim logic bench failures | 0 | 0 of 167 checks | | | | | `logic` |
+| Routed trim logic: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | | `flow` |
+
+The walk row samples 13 amplitudes from 2 uA to 2 mA and 4 more to 20 mA, four a decade, each run until its mark. On the seven amplitudes of earlier runs the same design gave 197, 198, 210, 186 and 234 ps: the delay peaks between 63 uA and 200 uA, where the old grid had one point (design notes, Benches).
 
 Rows of our own, for what the locked rows cannot see, from the same run except where the bench column names a recorded run (`signoff sim` of the same design on the extraction).
 
-| Row | Target | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Clamp current at rest, PMOS and NMOS | at most 0.4 uA | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | `clamp` |
-| Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm | 447, 273 Ohm | 351, 329 Ohm | 529, 479 Ohm | 360, 183 Ohm | `clamp` |
-| Reset time, DC block from 0 V to within 5 mV | at most 150 us | 79 us | 118 us | 95 us | 61 us | `tia_settle` |
-| Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps | 193, 205 ps | 221, 176 ps | | | `walk` (ss_cold by `make walk-cap`) |
-| Walk after trim, 8 mismatch samples (2 uA to 2 mA), and echoes left unmarked | at most 250 ps, 0 | | 187 to 205 ps, 0 | | | `make walk-trimmed` (codes 8 to 18, residual 0.14 to 0.38 mV) |
-| Smallest DAC step (monotonic) | at least 0.2 mV | 0.50 mV | 0.41 mV | 0.54 mV | 0.46 mV | `pa_dac` |
-| Late or double marks, arm lead stepped from -0.8 to +0.5 ns | 0 | 0 of 28 echoes | 0 of 29 echoes | | | `late_arm` (`arm` rises at the first crossing for echoes of 0.85 and 0.74 uA) |
-| Late or double marks, `lm_tcomp` alone | 0 | 0 | 0 | | | `tcomp_gate` |
-| Model's trim of 20 offsets from -6 to +6 mV, worst offset left | at most 1.5 mV | 0.49 mV | 0.41 mV | 0.52 mV | 0.44 mV | `model` |
-| Gain from `vdd` to the comparator input, 1 to 300 MHz | at most 24 dB | 23.5 dB | 23.2 dB | 22.9 dB | 23.4 dB | `psrr` |
-| Shift of a 2 uA echo 1.2 us after a 20 mA echo, and marked | at most 50 ps, 1 | 9 ps, 1 | 43 ps, 1 | 22 ps, 1 | 2 ps, 1 | `echo_pair` |
-| Trim code after power-up from a discharged DC block, against the DC search; echo marked | within 1 step, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | `power_up` |
-| Trim code with seeded noise at `in`, worst of 10 seeds | within 1 step | 1 | | | | `trim_noise` |
+| Row | Target | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| Clamp current at rest, PMOS and NMOS | at most 0.4 uA | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | 4.62, 0.06 uA (missed) | `clamp` |
+| Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm | 447, 273 Ohm | 351, 329 Ohm | 529, 479 Ohm | 360, 183 Ohm | 344, 244 Ohm | `clamp` |
+| Reset time, DC block from 0 V to within 5 mV | at most 150 us | 79 us | 118 us | 95 us | 61 us | 64 us | `tia_settle` |
+| Start-up device current at the end of the ramp | at most 140 nA | below 1e-9 nA | below 1e-9 nA | below 1e-9 nA | below 1e-9 nA | below 1e-9 nA | `startup` |
+| `lm_arm` offset reference 2 us after the ramp | at most 2 % | 0.029 % | 0.055 % | 0.066 % | 0.007 % | 0.011 % | `startup` |
+| Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps | 222, 223 ps | 221, 176 ps | | | | `walk` (ss_cold by `make walk-cap`, seven amplitudes) |
+| Walk after trim, 8 mismatch samples (2 uA to 2 mA), and echoes left unmarked | at most 250 ps, 0 | | 187 to 205 ps, 0 | | | | `make walk-trimmed` (seven amplitudes; codes 8 to 18, residual 0.14 to 0.38 mV) |
+| Smallest DAC step (monotonic) | at least 0.2 mV | 0.50 mV | 0.41 mV | 0.54 mV | 0.46 mV | 0.60 mV | `pa_dac` |
+| Arm threshold over the first lobe of the 2 uA echo | at most 0.5 | 0.37 | 0.40 | 0.41 | 0.36 | 0.45 | `arm_threshold` |
+| Arm threshold over the rms noise at the comparator input | at least 6 | 6.26 | 7.39 | 6.13 | 6.46 | 6.37 | `arm_threshold` |
+| Arm threshold, lobe at the `lm_pa2` output (reported) | | 31.3 mV | 32.2 mV | 31.1 mV | 31.8 mV | 31.5 mV | `arm_threshold` |
+| Late or double marks, arm lead stepped from -0.8 to +0.5 ns | 0 | 0 of 31 echoes | 0 of 40 echoes | | | | `late_arm` (leads reached -1608 and -1817 ps) |
+| Late or double marks, `lm_tcomp` alone | 0 | 0 | 0 | | | 0 | `tcomp_gate` |
+| Extra `stop` edges with seeded noise at `in`, 10 seeds; echoes marked | 0; 10 | 0; 10 | | | | | `arm_noise` |
+| Model's trim of 20 offsets from -6 to +6 mV, worst offset left | at most 1.5 mV | 0.49 mV | 0.41 mV | 0.52 mV | 0.44 mV | 0.57 mV | `model_trim` |
+| Gain from `vdd` to the comparator input, 1 to 300 MHz | at most 24 dB | 23.5 dB | 23.2 dB | 22.9 dB | 23.4 dB | 20.9 dB | `psrr` |
+| Shift of a 2 uA echo 1.2 us after a 20 mA echo, and marked | at most 50 ps, 1 | 9 ps, 1 | 40 ps, 1 | 24 ps, 1 | 3 ps, 1 | 3 ps, 1 | `echo_pair` |
+| Trim code after power-up from a discharged DC block, against the DC search; echo marked | within 1 step, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 0 (missed) | `power_up` |
+| Trim code with seeded noise at `in`, worst of 10 seeds | within 1 step | 1 | | | | | `trim_noise` |
 
-The schematic of the second cut alone misses the walk row at ss_cold. `signoff sim` runs of the schematics (before the `lm_tcomp` gate change and the `lm_arm` changes, neither of which moves a walk delay by more than 4 ps) gave a walk of 219, 268, 212 and 232 ps, noise of 95, 88, 108 and 92 nA, jitter of 50, 45, 56 and 50 ps and a phase margin of 132, 131, 131 and 135 deg at tt, ss_cold, ss_hot and ff_cold. The extracted capacitance at the clamps' source nodes and gates in the drawn `lm_tia` brings the walk at ss_cold to 198 ps (design notes, lm_tia).
+At ff_hot the lvt PMOS clamp leaks 4.62 uA at rest, which puts the rest level of `in` 34 mV below the level at which the DC-block charger stops; after the power-up reset the TIA is then saturated and the 2 uA echo is not marked. Both rows stand in `signoff/pending` for the third cut of the front end, which mends the clamps. The arming threshold in 30 mismatch samples (`make arm-mismatch`) misses in 1 sample at ss_cold and 15 at ff_hot; it waits for the trim that comes with the arming self-test (design notes, lm_arm).
+
+The schematic of the second cut alone misses the walk row at ss_cold. `signoff sim` runs of the schematics (before the `lm_tcomp` gate change and the `lm_arm` changes, on seven amplitudes) gave a walk of 219, 268, 212 and 232 ps, noise of 95, 88, 108 and 92 nA, jitter of 50, 45, 56 and 50 ps and a phase margin of 132, 131, 131 and 135 deg at tt, ss_cold, ss_hot and ff_cold. The extracted capacitance at the clamps' source nodes and gates in the drawn `lm_tia` brings the walk at ss_cold to 198 ps on those amplitudes (design notes, lm_tia).
 
 The drawn blocks (`signoff run signoff/lm_tia.toml` and `signoff run signoff/lm_pa1.toml` in the same `.ci/run`, both `SIGNOFF PASS`):
 
 | Block | Area | Row | Figure |
 |---|---|---|---|
 | `lm_tia` | 51,361 um2 | wiring capacitance on `in`, at most 100 fF | 73.9 fF (174 fF with the `in_strap` fault) |
-| `lm_pa1` | 6,793 um2 | gain, 11 to 15 dB | 12.0, 13.8, 12.2 and 11.5 dB at tt, ss_cold, ss_hot and ff_cold |
+| `lm_pa1` | 6,793 um2 | gain, 11 to 15 dB | 12.1, 11.6, 11.8, 12.4 and 12.3 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot |
 
 ![lm_tia layout](doc/lm_tia.png) ![lm_pa1 layout](doc/lm_pa1.png)
 
-At the crossed corners (`make crossed`: ss at 1.98 V and -20 C, ff at 1.62 V and 85 C with low passives, ss with low passives at 1.62 V and -20 C, ff with high passives at 1.98 V and -20 C) every row run holds except one: at ff, 1.62 V, 85 C with low passives the PMOS clamp leaks 4.4 uA at rest against 0.4 uA. Walk there is 222, 193, 204 and 237 ps, `function` marks 3 echoes at each, the phase margin is 118 to 127 deg and the reset time 72 to 95 us (design notes, crossed corners).
+At the crossed corners (`make crossed`: ss at 1.98 V and -20 C, ff at 1.62 V and 85 C with low passives, ss with low passives at 1.62 V and -20 C, ff with high passives at 1.98 V and -20 C) every row run holds except one: at ff, 1.62 V, 85 C with low passives the PMOS clamp leaks 4.4 uA at rest against 0.4 uA. Walk there is 222, 193, 204 and 237 ps on seven amplitudes, `function` marks 3 echoes at each, the phase margin is 118 to 127 deg and the reset time 72 to 95 us (design notes, crossed corners).
 
 Rows that miss, and parts not built yet, stand in `signoff/pending` with their reasons. Only `SIGNOFF PASS` is signed off, and the receiver's configuration ends in `SIGNOFF OPEN`.
 

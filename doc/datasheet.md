@@ -36,7 +36,7 @@ Every figure below was simulated with the echo shape of this table, the input ne
 |---|---|---|---|---|---|
 | `vdd` | supply | | 1.62 V | 1.98 V | one domain for analog and logic |
 | `vss` | ground | | 0 V | 0 V | |
-| `in` | analog current | input | rest level set by the TIA, 0.75 to 0.80 V over the corners | | APD anode, with the inductor and the DC block off-chip; echo current 2 uA to 20 mA into the pin |
+| `in` | analog current | input | rest level set by the TIA, 0.73 to 0.80 V over the corners (0.75 to 0.80 V but for ff_hot) | | APD anode, with the inductor and the DC block off-chip; echo current 2 uA to 20 mA into the pin |
 | `stop` | CMOS | output | 0 V | `vdd` | timing mark, one rising edge per echo; drives a `sky130_fd_sc_hd__buf_4` |
 | `arm` | CMOS | output | 0 V | `vdd` | the echo passed the arming threshold (echo valid), 30 to 60 ns wide |
 | `trim` | CMOS | input | 0 V | `vdd` | trim mode; the search starts at its rising edge (synchronised to `clk`) |
@@ -51,47 +51,55 @@ The logic inputs go to `lm_trim`, built of `sky130_fd_sc_hd` cells on `vdd`, and
 
 ## Electrical characteristics
 
-Figures are from one `.ci/run` on a clean clone of commit a1a9785 (run B below), with `lm_tia` and `lm_pa1` drawn and extracted (capacitance only) and `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C), with resistors and capacitors high at ss and low at ff, at trim code 10000 unless the row trims. Source: E for that netlist, M for the real-number model, L for the trim logic. The limit column is the specification's, or the project's own target where marked †.
+Figures are from one `.ci/run` on a clean clone of commit bebb626 (run D below), with `lm_tia` and `lm_pa1` drawn and extracted (capacitance only) and `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at ss and low at ff, at trim code 10000 unless the row trims. Source: E for that netlist, M for the real-number model, L for the trim logic. The limit column is the specification's, or the project's own target where marked †.
 
-| Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
-|---|---|---|---|---|---|---|
-| Echoes of 2 mA, 63 uA and 2 uA marked once each after a trim | 3 | 3 | 3 | 3 | 3 | E |
-| Walk of `stop`, 2 uA to 2 mA | at most 250 ps | 197 ps | 198 ps | 210 ps | 186 ps | E |
-| Walk of `stop`, 2 uA to 20 mA (stretch, missed) | at most 250 ps | 2234 ps | | | | E |
-| Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps † | 193, 205 ps | | | | E |
-| Delay of `stop` after echo onset, 2 uA and 2 mA | | 4.92, 4.76 ns | 5.47, 5.40 ns | 5.47, 5.26 ns | 4.53, 4.45 ns | E |
-| Noise at the comparator input over the peak transimpedance, 10 MHz to 1 GHz | at most 150 nA | 98 nA | 92 nA | 113 nA | 92 nA | E |
-| Jitter of `stop` at 2 uA | at most 200 ps | 49 ps | 45 ps | 56 ps | 48 ps | E |
-| Offset after trim at the `lm_pa1` input, worst of 30 mismatch samples | at most 1.5 mV | | 0.58 mV | | | E |
-| Offset before trim, worst of 30 mismatch samples | | | 4.55 mV | | | E |
-| DAC step (smallest of 31) | at least 0.2 mV † | 0.50 mV | 0.41 mV | 0.54 mV | 0.46 mV | E |
-| DAC range at the `lm_pa1` input | | -7.99 to +7.49 mV | -6.60 to +6.19 mV | -8.63 to +8.09 mV | -7.42 to +6.96 mV | E |
-| Trim code after a power-up from a discharged DC block, against the DC search | within 1 step † | 0 | 0 | 0 | 0 | E |
-| Trim code with noise at `in`, 10 seeds, against the DC search | within 1 step † | 1 | | | | E |
-| Supply current, idle | at most 17.6 mA | 6.73 mA | | | | E |
-| Bias error 2 us after a 10 us supply ramp | at most 2 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | below 1e-8 % | E |
-| TIA phase margin, 1.5 pF at `in` | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | E |
-| Reset time, DC block from 0 V to within 5 mV of rest | at most 150 us † | 79 us | 118 us | 95 us | 61 us | E |
-| Clamp current at rest, PMOS and NMOS | at most 0.4 uA † | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | E |
-| Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm † | 447, 273 Ohm | 351, 329 Ohm | 529, 479 Ohm | 360, 183 Ohm | E |
-| Gain from `vdd` to the comparator input, worst of 1 to 300 MHz | at most 24 dB † | 23.5 dB | 23.2 dB | 22.9 dB | 23.4 dB | E |
-| Shift of a 2 uA echo 1.2 us after a 20 mA echo | at most 50 ps † | 9 ps | 43 ps | 22 ps | 2 ps | E |
-| Late or double marks with `arm` stepped across the crossing | 0 † | 0 | 0 | | | E |
-| Model against transistors, walk over 2 uA to 2 mA (missed) | at most 40 ps | 52 ps | | | | M, E |
-| Model's walk, 2 uA to 2 mA | | 200 ps | 149 ps | 166 ps | 199 ps | M |
-| Model's trim of 20 offsets from -6 to +6 mV, worst offset left | at most 1.5 mV † | 0.49 mV | 0.41 mV | 0.52 mV | 0.44 mV | M |
-| Trim logic bench around the model | 0 failures | 0 of 167 checks | | | | L |
-| Trim logic, routed in sky130hd at 10 MHz: violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | L |
+| Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Echoes of 2 mA, 63 uA and 2 uA marked once each after a trim | 3 | 3 | 3 | 3 | 3 | 3 | E |
+| Walk of `stop`, 2 uA to 2 mA, 13 amplitudes | at most 250 ps | 224 ps | 210 ps | 213 ps | 224 ps | 233 ps | E |
+| Walk of `stop`, 2 uA to 20 mA, 17 amplitudes (stretch, missed) | at most 250 ps | 2239 ps | 2219 ps | 2292 ps | 2057 ps | 2023 ps | E |
+| Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps † | 222, 223 ps | 221, 176 ps (seven amplitudes, recorded) | | | | E |
+| Walk after trim, 8 mismatch samples, seven amplitudes (`make walk-trimmed`, recorded) | at most 250 ps † | | 187 to 205 ps | | | | E |
+| Delay of `stop` after echo onset, 2 uA and 2 mA | | 4.93, 4.77 ns | 5.46, 5.39 ns | 5.45, 5.24 ns | 4.55, 4.47 ns | 4.61, 4.49 ns | E |
+| Noise at the comparator input over the peak transimpedance, 10 MHz to 1 GHz | at most 150 nA | 98 nA | 92 nA | 114 nA | 92 nA | 132 nA | E |
+| Jitter of `stop` at 2 uA | at most 200 ps | 49 ps | 45 ps | 56 ps | 48 ps | 66 ps | E |
+| Offset after trim at the `lm_pa1` input, worst of 30 mismatch samples | at most 1.5 mV | | 0.58 mV | | | | E |
+| Offset before trim, worst of 30 mismatch samples | | | 4.55 mV | | | | E |
+| DAC step (smallest of 31) | at least 0.2 mV † | 0.50 mV | 0.41 mV | 0.54 mV | 0.46 mV | 0.60 mV | E |
+| DAC range at the `lm_pa1` input | | -7.99 to +7.49 mV | -6.60 to +6.19 mV | -8.63 to +8.09 mV | -7.42 to +6.96 mV | -9.67 to +9.06 mV | E |
+| Trim code after a power-up from a discharged DC block, against the DC search | within 1 step † | 0 | 0 | 0 | 0 | 0 | E |
+| 2 uA echo marked after that power-up and trim | 1 † | 1 | 1 | 1 | 1 | 0 (missed) | E |
+| Trim code with noise at `in`, 10 seeds, against the DC search | within 1 step † | 1 | | | | | E |
+| Arming threshold, echo lobe at the `lm_pa2` output | | 31.3 mV | 32.2 mV | 31.1 mV | 31.8 mV | 31.5 mV | E |
+| Arming threshold over the first lobe of the 2 uA echo | at most 0.5 † | 0.37 | 0.40 | 0.41 | 0.36 | 0.45 | E |
+| Arming threshold over the rms noise at the comparator input | at least 6 † | 6.26 | 7.39 | 6.13 | 6.46 | 6.37 | E |
+| Width of `arm` for the 2 uA echo | | 44 ns | 46 ns | 46 ns | 42 ns | 45 ns | E |
+| Late or double marks with `arm` stepped across the crossing | 0 † | 0 | 0 | | | | E |
+| Late or double marks, `lm_tcomp` alone, cmp stepped across the rising `arm` | 0 † | 0 | 0 | | | 0 | E |
+| Extra `stop` edges with seeded noise at `in` over the arm window, 10 seeds | 0 † | 0 | | | | | E |
+| Supply current, idle | at most 17.6 mA | 6.76 mA | | | | | E |
+| Bias error 2 us after a 10 us supply ramp | at most 2 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | E |
+| TIA phase margin, 1.5 pF at `in` | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | 118 deg | E |
+| Reset time, DC block from 0 V to within 5 mV of rest | at most 150 us † | 79 us | 118 us | 95 us | 61 us | 64 us | E |
+| Clamp current at rest, PMOS and NMOS | at most 0.4 uA † | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | 4.62, 0.06 uA (missed) | E |
+| Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm † | 447, 273 Ohm | 351, 329 Ohm | 529, 479 Ohm | 360, 183 Ohm | 344, 244 Ohm | E |
+| Gain from `vdd` to the comparator input, worst of 1 to 300 MHz | at most 24 dB † | 23.5 dB | 23.2 dB | 22.9 dB | 23.4 dB | 20.9 dB | E |
+| Shift of a 2 uA echo 1.2 us after a 20 mA echo | at most 50 ps † | 9 ps | 40 ps | 24 ps | 3 ps | 3 ps | E |
+| Model against transistors, walk over 2 uA to 2 mA, 13 amplitudes (missed) | at most 40 ps | 55 ps | | | | | M, E |
+| Model's walk, 2 uA to 2 mA, 13 amplitudes | | 207 ps | | | | | M |
+| Model's trim of 20 offsets from -6 to +6 mV, worst offset left | at most 1.5 mV † | 0.49 mV | 0.41 mV | 0.52 mV | 0.44 mV | 0.57 mV | M |
+| Trim logic bench around the model | 0 failures | 0 of 167 checks | | | | | L |
+| Trim logic, routed in sky130hd at 10 MHz: violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | | L |
 
-The walk up to 20 mA is a stretch goal and is missed: at tt the 20 mA echo is marked about 2 ns late, after its clipped first lobe, at ff_cold 2 ns late as well, and at ss_cold and ss_hot (and at tt with 1.65 pF) it gives no `stop` within 7 ns of its onset, the end of the walk bench's window. Echoes from 2 uA to 6.3 mA are marked at every corner. The model's agreement with the transistors misses its 40 ps and is listed with three recorded attempts in the design notes. Only `SIGNOFF PASS` is signed off, and the receiver's configuration ends in `SIGNOFF OPEN` with these rows open.
+The walk up to 20 mA is a stretch goal and is missed: the 20 mA echo is marked about 2 ns late at every corner, after its clipped first lobe, within the walk bench's window (5 ns after the 2 uA mark). Echoes from 2 uA to 6.3 mA are marked within 0.21 ns of the 2 uA echo's delay at every corner, and walk at most 277 ps among themselves (ff_hot). At ff_hot the lvt PMOS clamp leaks 4.62 uA at rest, against 0.4 uA: the rest level of `in` falls to 0.727 V, 34 mV below the level at which the DC-block charger stops, so after a power-up reset the TIA stays saturated and a 2 uA echo is not marked (power-up row). The next front-end cut mends the clamps. The model's agreement with the transistors misses its 40 ps and is listed with three recorded attempts in the design notes. Only `SIGNOFF PASS` is signed off, and the receiver's configuration ends in `SIGNOFF OPEN` with these rows open.
 
 | Block | Area | Row | Figure |
 |---|---|---|---|
 | `lm_tia` (drawn) | 51,361 um2 | wiring capacitance on `in`, at most 100 fF | 73.9 fF |
-| `lm_pa1` (drawn) | 6,793 um2 | gain, 11 to 15 dB | 12.0, 13.8, 12.2, 11.5 dB |
+| `lm_pa1` (drawn) | 6,793 um2 | gain, 11 to 15 dB | 12.1, 11.6, 11.8, 12.4, 12.3 dB |
 | `lm_trim` (routed by the stock flow) | 890.85 um2 of cells in a 60 by 60 um block | | 112 cells |
 
-Run B: `.ci/run` on a clean clone of commit a1a9785 with an empty HOME, green in 3435 s on 8 cores (the receiver's spec group 1972 s, its four planted faults 1433 s), while a recorded run of two simulations and a low-priority model run shared the machine. The receiver's configuration ended `SIGNOFF OPEN` with only `model_walk` open, and both drawn blocks `SIGNOFF PASS`. An earlier run of commit 77fcf60 gave the same figures for every row but the model's.
+Run D: `.ci/run` on a clean clone of commit bebb626 with an empty HOME, green in 2955 s on 8 cores (the receiver's spec group 2442 s, its four planted faults 462 s) with 18,820 s of user and 295 s of system CPU time, on a machine that ran single-threaded benches about 1.35 times slower than the one of the earlier runs; the same commit landed in 1803 s. The receiver's configuration ended `SIGNOFF OPEN` with `model_walk`, and at ff_hot `clamp_p_rest` and `power_up_echo`, open, and both drawn blocks `SIGNOFF PASS`.
 
 ## Production trim and load
 
@@ -111,15 +119,15 @@ The chain's offset is trimmed once, on the tester, with `in` quiet. The system s
 | `load` high over rising edges of `clk` | 1 (more are allowed) |
 | Load to the first echo | at least 200 ns |
 
-In run B `power_up` (10 us ramp from a discharged DC block, 150 us of reset, the trim 2 us after the release, then a 2 uA echo) picked the code of the DC search at every corner (15, 16, 16 and 15), with `done` at the eighth edge and the echo marked. With seeded noise at `in` of the trim-mode spectrum (7.6 mV rms at the comparator input, about one step at the `lm_pa1` input), ten trims at tt ended on codes 14 to 16 against 15 from the DC search, whose trip at 16 lies only 2.4 uV below zero. The trimmed offset of 30 mismatch samples at ss_cold was at most 0.58 mV.
+In run D `power_up` (10 us ramp from a discharged DC block, 150 us of reset, the trim 2 us after the release, then a 2 uA echo) picked the code of the DC search at every corner (15, 16, 16, 15 and 15), with `done` at the eighth edge, and the echo was marked at every corner but ff_hot (see above). With seeded noise at `in` of the trim-mode spectrum (7.6 mV rms at the comparator input, about one step at the `lm_pa1` input), ten trims at tt ended on codes 14 to 16 against 15 from the DC search, whose trip at 16 lies only 2.4 uV below zero. The trimmed offset of 30 mismatch samples at ss_cold was at most 0.58 mV.
 
 ## Echo separation
 
-Echoes must be at least 1.2 us apart for the second to be marked within 50 ps of its own delay when the first is clipped. A 20 mA echo holds `out` near its lower limit for about 8 ns, `ref`, the 200 ns low-pass that `lm_pa1` takes as its reference, integrates that excursion, and the baseline left in `out - ref` (about 235 mV at the comparator input 20 ns after the echo at tt) decays with 215 to 270 ns. Each mV of baseline at the comparator input moves a 2 uA mark by about 10 ps, and within 200 to 400 ns of a 20 mA echo the baseline exceeds the 2 uA lobe and the echo is not marked. At 1.2 us a 2 uA echo after a 20 mA echo was marked once, 9, 43, 22 and 2 ps early at tt, ss_cold, ss_hot and ff_cold (run B). The least spacing within 50 ps was 900, 1200, 1000 and 400 ns for a 20 mA first echo; at ff_cold a 6.3 mA echo is the worst first echo (53 ps at 800 ns), and every first echo tried (2, 6.3 and 20 mA) holds within 43 ps at 1.2 us at every corner (`make echo-pair`, recorded at commit cbee943 on the same design). At ss_cold 1.2 us holds by only 7.5 ps, and 1.5 us leaves about 35 ps of margin.
+Echoes must be at least 1.2 us apart for the second to be marked within 50 ps of its own delay when the first is clipped. A 20 mA echo holds `out` near its lower limit for about 8 ns, `ref`, the 200 ns low-pass that `lm_pa1` takes as its reference, integrates that excursion, and the baseline left in `out - ref` (about 235 mV at the comparator input 20 ns after the echo at tt) decays with 215 to 270 ns. Each mV of baseline at the comparator input moves a 2 uA mark by about 10 ps, and within 200 to 400 ns of a 20 mA echo the baseline exceeds the 2 uA lobe and the echo is not marked. At 1.2 us a 2 uA echo after a 20 mA echo was marked once, 9, 40, 24, 3 and 3 ps early at tt, ss_cold, ss_hot, ff_cold and ff_hot (run D). The least spacing within 50 ps was 900, 1200, 1000 and 400 ns for a 20 mA first echo; at ff_cold a 6.3 mA echo is the worst first echo (53 ps at 800 ns), and every first echo tried (2, 6.3 and 20 mA) holds within 43 ps at 1.2 us at every corner (`make echo-pair`, recorded at commit cbee943 on the same design). At ss_cold 1.2 us holds by only 7.5 ps, and 1.5 us leaves about 35 ps of margin.
 
 ## Supply noise
 
-`out` rides on `vdd` through the TIA's load and `ref` is a 200 ns low-pass of it, so ripple on `vdd` reaches the comparator input amplified, by at most 23.5 dB (15 times) from 1 to 300 MHz, worst near 146 MHz (run B, every corner; 2.6 to 9.6 dB at 100 kHz). Ripple on `vdd` from 1 to 300 MHz must stay below 0.2 mV peak. It then arrives at the comparator input as at most 3.2 mV, which moves the mark of a 2 uA echo by at most 35 ps (the echo crosses zero there at 91 to 102 mV/ns) and is a tenth of the lowest arm threshold (about 32 mV of echo lobe at ss_cold). The noise at the comparator input is 4.4 to 5.1 mV rms.
+`out` rides on `vdd` through the TIA's load and `ref` is a 200 ns low-pass of it, so ripple on `vdd` reaches the comparator input amplified, by at most 23.5 dB (15 times) from 1 to 300 MHz, worst near 146 MHz (run D, every corner; 20.9 dB at ff_hot). Ripple on `vdd` from 1 to 300 MHz must stay below 0.2 mV peak. It then arrives at the comparator input as at most 3.2 mV, which moves the mark of a 2 uA echo by at most 35 ps (the echo crosses zero there at 91 to 102 mV/ns) and is a tenth of the lowest arm threshold (about 32 mV of echo lobe at ss_cold). The noise at the comparator input is 4.4 to 5.1 mV rms.
 
 ## Real-number model
 
@@ -127,15 +135,17 @@ Echoes must be at least 1.2 us apart for the second to be marked within 50 ps of
 
 The model bench (`scripts/model.py`) simulates six decks through the same netlist at each corner: the currents of `lm_tia` over `in` and `out` at DC and, for the clamps, at speed; its admittances at rest (capacitances, the input device's lag, the `ref` low-pass); the static transfer and poles of `lm_pa1` and `lm_pa2` in normal and trim mode; the comparator's delay against the depth and slope of the lobe; `lm_arm`'s threshold, delay, width and input coupling; and `pa_dac`'s DAC curve. No parameter is typed into the model. At tt it also runs the transistors' walk and compares.
 
-| Figure (run B) | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Model's walk, 2 uA to 2 mA, seven amplitudes | 200 ps | 149 ps | 166 ps | 199 ps |
-| Largest difference of walk from the transistors | 52 ps | | | |
-| Largest difference of delay from the transistors | 84 ps | | | |
-| Model's walk, 2 uA to 2 mA, 28 amplitudes (`make model-fine`, a recorded run at commit 0a965b8) | 212 ps | 180 ps | 190 ps | 228 ps |
-| Model's walk with each of the 30 trimmed residuals of the offset bench (`make model-trimmed`, a recorded run at commit a1a9785) | | 147 to 155 ps, none unmarked | | |
+| Figure (run D) | tt |
+|---|---|
+| Model's walk, 2 uA to 2 mA, 13 amplitudes | 207 ps |
+| Largest difference of walk from the transistors | 55 ps |
+| Largest difference of delay from the transistors | 88 ps |
+| Model's walk, 2 uA to 2 mA, 28 amplitudes at tt, ss_cold, ss_hot and ff_cold (`make model-fine`, a recorded run at commit 0a965b8) | 212, 180, 190, 228 ps |
+| Model's walk with each of the 30 trimmed residuals of the offset bench at ss_cold (`make model-trimmed`, a recorded run at commit a1a9785) | 147 to 155 ps, none unmarked |
 
-The model's delay at tt lies from 3 ps earlier to 84 ps later than the transistors', and its walk within 52 ps of theirs. It serves for system simulation, the trim procedure and sweeps too long for transistors, not for the last tens of ps of walk.
+The whole model runs at tt only, where its walk row stands. At every corner a trim-only model bench (the network at rest, the chain, the comparator and `pa_dac`'s DAC curve) runs the model's trim.
+
+The model's delay at tt lies within 88 ps of the transistors', and its walk within 55 ps of theirs (run D). It serves for system simulation, the trim procedure and sweeps too long for transistors, not for the last tens of ps of walk.
 
 ## Plots
 

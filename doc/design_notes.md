@@ -163,7 +163,7 @@ Third cut: an arbiter in place of the first-edge flop. Figures are from `tcomp_g
 - **Figure names with a decimal point.** signoff reads `delay_ps_6.3u` as `delay_ps_6`. The `walk` levels are written in nA so that every name is a plain word.
 - **Loop probe.** The TIA's feedback paths all meet at `in`, so the `loop` bench breaks the loop at the gates of the input devices, not at RF. The clamp gate capacitance then shows up as the feedback capacitance it really is.
 - **Step control in the walk deck.** ngspice changes its step limit within a run only at breakpoints and cuts the step to a tenth after each one. A 2 ps stretch from the comparator edge to the mark took 1.7 times the time points of a 10 ps run, and each level would need a run of its own to place it. The comparator and its gates carry most of the step error: at 10 ps the crossing lies within 0.3 ps of a 2 ps run, while `stop` is 1.3 to 1.8 ps late. The deck keeps 10 ps throughout, starts the echo at 0.5 ns and stops each run once its mark has risen (`stop when`, set again after every `reset`). Against 2 ps throughout at tt (17 levels), the walk moved by 0.17 ps. A 5 ps step was 0.26 to 0.35 ps late at 1.8 times the CPU time.
-- **Walk on four amplitudes a decade.** The 13 levels from 2 uA to 2 mA walk 224, 209, 211, 224 and 234 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 197, 198, 210, 186 and 234 ps on the seven levels of the second cut (`walk`, extracted core, before the arm threshold change). The delay peaks near 356 uA (3.6 uA at ss_hot) and is lowest at 2 mA. The window reaches 11 ns past the onset, more than 5 ns past the latest normal mark, and with it the 20 mA echo is marked at every corner, 1.9 to 2.1 ns late; 11.2 mA comes 1.1 to 1.3 ns late at tt and the ss corners. Levels above 2 mA that give no mark within the window are counted apart and withhold only the wide walk.
+- **Walk on four amplitudes a decade.** The 13 levels from 2 uA to 2 mA walk 224, 210, 213, 224 and 233 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot (run D of the datasheet, `.ci/run` of commit bebb626, extracted core), against 197, 198, 210, 186 and 234 ps on the seven levels of the second cut (224, 209, 211, 224 and 234 ps on 13 levels before the arm threshold change). The delay peaks near 356 uA (3.6 uA at ss_hot) and is lowest at 2 mA. The window reaches 11 ns past the onset, more than 5 ns past the latest normal mark, and with it the 20 mA echo is marked at every corner, 1.9 to 2.1 ns late; 11.2 mA comes 1.1 to 1.3 ns late at tt and the ss corners. Levels above 2 mA that give no mark within the window are counted apart and withhold only the wide walk.
 - **function step.** `function` counts edges, so its largest step went from 20 ps to 200 ps (at tt the same code, each mark within 8 ps). It now runs at 1 ns, and silent sources hold the step to 200 ps from 2 ns before each echo to 20 ns after: the trim picked the same code at tt and ss_cold and each mark moved by at most 17 ps, at 102 CPU s at tt against about 6 minutes.
 - **Trimmed walk needs the same draw twice.** The trim code of a mismatch sample comes from DC sweeps, and the echoes need a transient of the same sample. The two runs include exactly the same netlist, so ngspice draws the same devices, and the echo run checks the level of `stop` at zero input in trim mode against the side of zero on which the sweeps put that code's trip point. The trip is driven by a DC current drawn from `ref` and read as `out - ref`, so the whole receiver, TIA included, is simulated in both runs.
 - **First cut misses the trimmed walk.** On the first cut at ss_cold, two mismatch samples gave 242 and 263 ps of walk over 2 uA to 2 mA at their trimmed codes (`walk_trimmed`, 2 samples), against 239 ps at code 10000 without mismatch.
