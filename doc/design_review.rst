@@ -361,15 +361,18 @@ then.
      - serious
      - At most 30 minutes and 200 CPU minutes; a trim-only model bench for
        the model's trim row and its fault; ``late_arm`` decks side by side.
-     - The whole run's wall and CPU time, with each bench's CPU time, in
-       the design notes for each landing.
+     - The whole run's wall and CPU time, with each bench's CPU time and
+       its budget, in the design notes: 2553 s and 289 CPU minutes for
+       ``.ci/run`` of commit 80f3369 on a slower machine, listed as
+       ``ci-time`` in ``signoff/pending``.
    * - U8
      - ``startup`` loads every bias output with a 4/1 diode and cannot see a
        start-up device that stays weakly on.
      - minor
      - Each output loaded with the diode of its block; the start-up
        device's current once running is a figure.
-     - ``startup`` (rows ``bias_settling`` and ``startup_kick``).
+     - ``startup`` (rows ``bias_settling``, ``bias_kick`` and
+       ``arm_reference_settling``).
    * - U9
      - R1's seeded noise in the arm window was marked pending here but was
        not in ``signoff/pending``.

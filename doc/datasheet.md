@@ -99,7 +99,7 @@ The walk up to 20 mA is a stretch goal and is missed: the 20 mA echo is marked a
 | `lm_pa1` (drawn) | 6,793 um2 | gain, 11 to 15 dB | 12.1, 11.6, 11.8, 12.4, 12.3 dB |
 | `lm_trim` (routed by the stock flow) | 890.85 um2 of cells in a 60 by 60 um block | | 112 cells |
 
-Run D: `.ci/run` on a clean clone of commit bebb626 with an empty HOME, green in 2955 s on 8 cores (the receiver's spec group 2442 s, its four planted faults 462 s) with 18,820 s of user and 295 s of system CPU time, on a machine that ran single-threaded benches about 1.35 times slower than the one of the earlier runs; the same commit landed in 1803 s. The receiver's configuration ended `SIGNOFF OPEN` with `model_walk`, and at ff_hot `clamp_p_rest` and `power_up_echo`, open, and both drawn blocks `SIGNOFF PASS`.
+Run D: `.ci/run` on a clean clone of commit bebb626 with an empty HOME, green in 2955 s on 8 cores (the receiver's spec group 2442 s, its four planted faults 462 s) with 18,820 s of user and 295 s of system CPU time, on a machine that ran single-threaded benches about 1.35 times slower than the one of the earlier runs; the same commit landed in 1803 s. Run E, of commit 80f3369 (the runs reordered and one deck split), gave every figure of run D to the last digit in 2553 s with 17,057 s of user and 259 s of system time. The receiver's configuration ended `SIGNOFF OPEN` with `model_walk`, and at ff_hot `clamp_p_rest` and `power_up_echo`, open, and both drawn blocks `SIGNOFF PASS`.
 
 ## Production trim and load
 

@@ -124,6 +124,7 @@ Third cut: an arbiter in place of the first-edge flop. Figures are from `tcomp_g
 - pfet_01v8 at L=1 to 2 needs 1.2 to 1.8 V of gate drive at 20 uA (reverse short-channel effect), which does not fit 1.62 V. The mirrors are pfet_01v8_lvt 20/2 (0.75 V at tt, 0.89 V at ss_cold).
 - The constant-gm current follows 1/(mu R^2): 20.4 uA at tt, 14.5 uA at ss_cold, 18.7 uA at ss_hot, 23.0 uA at ff_cold (into 0.6 V). Blocks that set a time or a threshold from ib move with it.
 - With the kick device disconnected, the operating point still finds the live state but the ramp leaves the core dead (nA), so `startup` prints 100. The live-current floor is 5 uA, well under the 14.4 uA of ss_cold.
+- **The planted start-up fault at ff_hot.** With the start-up device's drain on a net of its own (`bias_startup_open`), the ramp leaves the core dead at tt, ss_cold, ss_hot and ff_cold (100 %), but at ff_hot the core starts by itself within the ramp (bias error 2.1e-6 %, run D of the datasheet): leakage at 85 C on the fast corner is enough to leave the zero-current state. The fault is caught at the other four corners, which the row needs; the start-up device stays, since the cold and slow corners need it.
 - ngspice `.control` cannot read `.param vdd`; benches take the supply from a node (v(vdda)) instead.
 
 ## Model
@@ -187,6 +188,35 @@ A `signoff run --only spec` of commit 31a0533 at four corners took 259 CPU minut
 - **Trim-only model bench.** A trim holds the input network at rest, so `model_trim` runs only the rest levels, the chain (its wide sweep cut to +-40 mV), the comparator at 1 and 2 V/ns and `pa_dac`, and the model runs with `+lm_rx_trim_only`. Codes and residuals match the whole model bench at tt (0.485 mV) and ss_cold (0.407 mV), the MSB fault gives 6.44 and 6.13 mV, and it takes 70 to 100 CPU s a corner against 500 to 716 s for the whole model, which now runs at tt only.
 - **`late_arm` side by side.** Four consecutive targets planned from the same points all landed high (552, 525, 501 and 479 ps for targets of 500 to 350 ps) and left holes, so the leads are cut into four descending runs stepped side by side, and each echo lands next to the one above it as before. The bisection runs three points a round. The run takes 4 minutes on four cores against 11, at about the same CPU time. At ss_cold it found one echo marked late (lead -142.9 ps, `stop` 963 ps after its normal delay) that the single steps had passed over (see lm_tcomp). Each run now ends once `arm` is low again after 12 ns (`stop when`), since nothing can mark after that: at tt every figure stayed the same (56 runs, 30 echoes stepped, no late mark, leads -1137.9 to 495.5 ps) at 415 against 698 CPU s (tt, both on a lightly loaded machine).
 - **A shorter trim request in `trim_noise`.** With the request 1 us instead of 2 us after its 200 ns reset, two of the ten seeds stopped on a time reversal reported by d_cosim's Icarus shim (a step rejected after the logic had advanced, with `stop` toggling on the noise), so the bench keeps the datasheet's 2 us. Its ten trims take about 29 CPU minutes at tt, about half of it from the 5 ns points of the noise source, which double the time points of a run (146 against 68 CPU s for one trim without the noise).
+- **Runs that start last run alone.** signoff starts the runs of the locked rows first, in the lock's order, and then those of the project's rows in the order they stand in `signoff/linmark.toml`, eight at a time. In run D of the datasheet (`.ci/run` of commit bebb626 on a clean clone) `trim_noise`, whose ten seeds take about 10 minutes of wall time five at a time, started 1888 s into the spec group and ran alone from 2285 s to 2465 s. The project's rows now stand longest first (`trim_noise`, `power_up`, `late_arm`, `echo_pair`, then `arm_noise`, `walk_cap` and `arm_threshold`). In run E (below) `trim_noise` started 529 s into the run and `late_arm` by 836 s, and the group ended with short runs (`model_trim`, `pa_dac`). The longest single run is now the model bench at tt, a locked row that starts where the lock puts it (523 to 1910 s): its `lm_tia` raster and DC tables run one after another in one deck, and splitting them is the next cut of wall time.
+- **`model_trim` one slope a deck.** The trim-only model bench ran the comparator's two slopes in one deck after the chain. It now runs one deck a slope, side by side, while `pa_dac` runs beside the chain. Each point of the comparator deck is a run of its own, and the parameter file at tt is the same to the last digit, at 58 s of wall time against about 100 s. The DAC fault runs this bench at five corners two at a time, most of the fault group's time.
+- **A cheaper clamp sweep lands elsewhere.** With `option noopiter` the `clamp` sweep takes 11 s at tt against 102 s, but its rest level comes out 0.85 mV higher (0.7638 against 0.7630 V) and the PMOS rest current 0.080 against 0.082 uA. A sweep that starts at 0.755 V without the option gives the same 0.7638 V, so the long sweep from 0.45 V reaches the rest level on another solution at 0.763 V (1.5 uA apart in the current into `in`). The sweep was left as it was, since the cut would move the figures; which element holds the second solution is not found yet.
+- **Runs D and E.** Run D took 2955 s on 8 cores (spec group 2442 s, faults 462 s) and 18,820 s of user and 295 s of system CPU time. Run E (`.ci/run` of commit 80f3369 on a clean clone, with the two changes above) gave every figure of run D to the last digit in 2553 s (spec group 2107 s, faults 353 s) and 17,057 s of user and 259 s of system time, 289 CPU minutes. Both ran on a machine on which `noise` at tt alone took 49 s against 36 s in the session that measured the earlier runs; the same design, commit bebb626, landed elsewhere in 1803 s. Both runs miss the 200 CPU minutes, and run E the 30 minutes, on this machine; the row `ci-time` in `signoff/pending` holds it.
+
+CPU budget a bench, summing to 200 CPU minutes for the whole `.ci/run`, against run E (CPU time of the processes in each bench's run folders, read every second; all five corners where a bench runs them):
+
+| Bench | Budget | Run E |
+|---|---|---|
+| `trim_noise` (tt, ten seeds) | 27 | 38.9 |
+| `late_arm` (tt, ss_cold) | 22 | 31.2 |
+| `echo_pair` | 19 | 27.5 |
+| `offset` (30 samples at ss_cold) | 19 | 27.4 |
+| `walk` with `walk_cap` (two more runs at tt) | 18 | 25.4 |
+| `model` (tt) | 13 | 19.1 |
+| `power_up` | 13 | 18.6 |
+| `model_trim`, clean and with `dac_msb_swap_model` | 13 | 19.0 |
+| `arm_threshold` | 12 | 17.7 |
+| `function` | 12 | 16.7 |
+| `arm_noise` (tt, ten seeds) | 11 | 15.3 |
+| `clamp` | 7 | 9.8 |
+| `noise` | 3 | 4.5 |
+| `tcomp_gate` (tt, ss_cold, ff_hot) | 3 | 4.5 |
+| `pa_dac`, clean and with `dac_msb_swap` | 2 | 2.7 |
+| `flow` | 1 | 1.8 |
+| the rest: `tia_settle`, `psrr`, `supply`, `loop`, `startup`, `logic`, `trim_sign`, `bias_startup_open`, both drawn blocks' configurations, the builds and the unit tests | 5 | 7.9 |
+| whole `.ci/run` | 200 | 288.6 |
+
+Every bench runs about 1.4 times its budget on this machine, so the budgets hold only on one about 1.45 times faster. The next cuts in order of size would be `trim_noise`'s noise source (its 5 ns points double the time points of each trim) and `late_arm`'s number of runs, both of which move figures and need the comparison of before and after.
 
 ## Crossed corners
 
