@@ -10,6 +10,7 @@ import numpy as np
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green",
            "ff_hot": "tab:orange"}
+LIMIT_COLOUR = "tab:purple"  # apart from every corner's colour
 
 # LIMITS
 WALK_LIMIT_PS = 250
@@ -76,9 +77,9 @@ def walk_plot(plt, run, out):
         amplitude, delay = delays(read(run / "spec" / "walk" / corner / "run.log"), "delay_ps_")
         axes.semilogx(amplitude, relative_walk(amplitude, delay), "o-", markersize=3,
                       color=COLOURS[corner], label=corner)
-    axes.hlines(WALK_LIMIT_PS, *WALK_RANGE, colors="tab:red", linestyles="-",
+    axes.hlines(WALK_LIMIT_PS, *WALK_RANGE, colors=LIMIT_COLOUR, linestyles="-",
                 label="walk limit, 2 uA to 2 mA")
-    axes.hlines(WALK_LIMIT_PS, WALK_RANGE[1], WIDE_RANGE[1], colors="tab:red", linestyles="--",
+    axes.hlines(WALK_LIMIT_PS, WALK_RANGE[1], WIDE_RANGE[1], colors=LIMIT_COLOUR, linestyles="--",
                 label="stretch, to 20 mA at tt")
     axes.set_xlabel("echo amplitude (A)")
     axes.set_ylabel("stop delay less the earliest (ps)")
@@ -97,7 +98,7 @@ def dac_plot(plt, run, out):
             raise PlotError(f"pa_dac at {corner} printed no offsets")
         rows = np.array(re.findall(r"^(\d+)\s+([-+0-9.eE]+)\s*$", block.group(1), re.MULTILINE), dtype=float)
         axes.plot(rows[:, 0], rows[:, 1], ".-", color=COLOURS[corner], label=corner)
-    axes.hlines([-OFFSET_RANGE_MV, OFFSET_RANGE_MV], 0, 31, colors="tab:red", linestyles="--",
+    axes.hlines([-OFFSET_RANGE_MV, OFFSET_RANGE_MV], 0, 31, colors=LIMIT_COLOUR, linestyles="--",
                 label="untrimmed offset to cover")
     axes.set_xlabel("trim code")
     axes.set_ylabel("offset at the lm_pa1 input (mV)")
@@ -118,7 +119,7 @@ def noise_plot(plt, run, out):
         zt_ohm = 1e3 * figure_of(read(folder / "run.log"), "zt_peak_kohm")
         frequency, rms = cumulative_noise(data[:, 0], data[:, 1])
         axes.semilogx(frequency, 1e9 * rms / zt_ohm, color=COLOURS[corner], label=corner)
-    axes.hlines(NOISE_LIMIT_NA, *NOISE_BAND, colors="tab:red", label="noise limit")
+    axes.hlines(NOISE_LIMIT_NA, *NOISE_BAND, colors=LIMIT_COLOUR, label="noise limit")
     axes.set_xlabel("upper end of the band from 10 MHz (Hz)")
     axes.set_ylabel("noise over peak transimpedance (nA rms)")
     axes.grid(True, which="both", alpha=0.3)

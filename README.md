@@ -34,7 +34,7 @@ Second cut, with the model, the trim logic's bench and flow, the integrator's be
 | Trim logic bench failures | 0 | 0 of 167 checks | | | | | `logic` |
 | Routed trim logic: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | | `flow` |
 
-The walk row samples 13 amplitudes from 2 uA to 2 mA and 4 more to 20 mA, four a decade, each run until its mark. On the seven amplitudes of earlier runs the same design gave 197, 198, 210, 186 and 234 ps: the delay peaks between 63 uA and 200 uA, where the old grid had one point (design notes, Benches).
+The walk row samples 13 amplitudes from 2 uA to 2 mA and 4 more to 20 mA, four a decade, each run until its mark. On the seven amplitudes of the earlier grid, the second cut gave 197, 198, 210, 186 and 234 ps at the same corners: at tt, ss_cold and ff_cold the delay peaks near 356 uA, between the old grid's 200 and 632 uA (design notes, Benches).
 
 Rows of our own, for what the locked rows cannot see, from the same run except where the bench column names a recorded run (`signoff sim` of the same design on the extraction).
 

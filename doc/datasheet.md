@@ -149,7 +149,7 @@ The model's delay at tt lies within 88 ps of the transistors', and its walk with
 
 ## Plots
 
-Made by `scripts/datasheet_plots.py` from the benches' output of the run named above.
+Made by `scripts/datasheet_plots.py` from the benches' output of run E, whose figures are those of run D above; limits and targets are drawn in purple.
 
 ![Delay of stop against echo amplitude](walk.png)
 
