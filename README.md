@@ -16,7 +16,7 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 
 ## Results
 
-Second cut, with the model, the trim logic's bench and flow, the integrator's benches and the arming threshold set by an explicit offset. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit bebb626 with an empty HOME (run D of the datasheet), green in 2955 s on 8 cores with 319 CPU minutes (user and system), on a machine on which the same commit took about 1.6 times as long as when it landed (1803 s). Run E, of commit 80f3369, which starts the longest runs first and splits one deck of the trim-only model bench, gave every figure to the last digit in 2553 s with 289 CPU minutes; both miss the 200 CPU minutes of the plan on this machine, and the row `ci-time` in `signoff/pending` holds it with each bench's CPU time (design notes, CI time with five corners). The receiver's `signoff run` ended `SIGNOFF OPEN` with its four planted faults of every run caught and three rows open, each in `signoff/pending`: `model_walk`, and at ff_hot `clamp_p_rest` and `power_up_echo`. Both drawn blocks ended `SIGNOFF PASS`. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots.
+Second cut, with the model, the trim logic's bench and flow, the integrator's benches and the arming threshold set by an explicit offset. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit bebb626 with an empty HOME (run D of the datasheet), green in 2955 s on 8 cores with 319 CPU minutes (user and system), on a machine on which the same commit took about 1.6 times as long as when it landed (1803 s). Run E, of commit 80f3369, which starts the longest runs first and splits one deck of the trim-only model bench, gave every figure to the last digit in 2553 s with 289 CPU minutes, and run F, of commit be0b3f3 (documents), again in 2205 s with 241 CPU minutes; all miss the 30 minutes and 200 CPU minutes of the plan on this machine, and the row `ci-time` in `signoff/pending` holds it with each bench's CPU time (design notes, CI time with five corners). The receiver's `signoff run` ended `SIGNOFF OPEN` with its four planted faults of every run caught and three rows open, each in `signoff/pending`: `model_walk`, and at ff_hot `clamp_p_rest` and `power_up_echo`. Both drawn blocks ended `SIGNOFF PASS`. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|

@@ -191,7 +191,7 @@ A `signoff run --only spec` of commit 31a0533 at four corners took 259 CPU minut
 - **Runs that start last run alone.** signoff starts the runs of the locked rows first, in the lock's order, and then those of the project's rows in the order they stand in `signoff/linmark.toml`, eight at a time. In run D of the datasheet (`.ci/run` of commit bebb626 on a clean clone) `trim_noise`, whose ten seeds take about 10 minutes of wall time five at a time, started 1888 s into the spec group and ran alone from 2285 s to 2465 s. The project's rows now stand longest first (`trim_noise`, `power_up`, `late_arm`, `echo_pair`, then `arm_noise`, `walk_cap` and `arm_threshold`). In run E (below) `trim_noise` started 529 s into the run and `late_arm` by 836 s, and the group ended with short runs (`model_trim`, `pa_dac`). The longest single run is now the model bench at tt, a locked row that starts where the lock puts it (523 to 1910 s): its `lm_tia` raster and DC tables run one after another in one deck, and splitting them is the next cut of wall time.
 - **`model_trim` one slope a deck.** The trim-only model bench ran the comparator's two slopes in one deck after the chain. It now runs one deck a slope, side by side, while `pa_dac` runs beside the chain. Each point of the comparator deck is a run of its own, and the parameter file at tt is the same to the last digit, at 58 s of wall time against about 100 s. The DAC fault runs this bench at five corners two at a time, most of the fault group's time.
 - **A cheaper clamp sweep lands elsewhere.** With `option noopiter` the `clamp` sweep takes 11 s at tt against 102 s, but its rest level comes out 0.85 mV higher (0.7638 against 0.7630 V) and the PMOS rest current 0.080 against 0.082 uA. A sweep that starts at 0.755 V without the option gives the same 0.7638 V, so the long sweep from 0.45 V reaches the rest level on another solution at 0.763 V (1.5 uA apart in the current into `in`). The sweep was left as it was, since the cut would move the figures; which element holds the second solution is not found yet.
-- **Runs D and E.** Run D took 2955 s on 8 cores (spec group 2442 s, faults 462 s) and 18,820 s of user and 295 s of system CPU time. Run E (`.ci/run` of commit 80f3369 on a clean clone, with the two changes above) gave every figure of run D to the last digit in 2553 s (spec group 2107 s, faults 353 s) and 17,057 s of user and 259 s of system time, 289 CPU minutes. Both ran on a machine on which `noise` at tt alone took 49 s against 36 s in the session that measured the earlier runs; the same design, commit bebb626, landed elsewhere in 1803 s. Both runs miss the 200 CPU minutes, and run E the 30 minutes, on this machine; the row `ci-time` in `signoff/pending` holds it.
+- **Runs D and E.** Run D took 2955 s on 8 cores (spec group 2442 s, faults 462 s) and 18,820 s of user and 295 s of system CPU time. Run E (`.ci/run` of commit 80f3369 on a clean clone, with the two changes above) gave every figure of run D to the last digit in 2553 s (spec group 2107 s, faults 353 s) and 17,057 s of user and 259 s of system time, 289 CPU minutes. Both ran on a machine on which `noise` at tt alone took 49 s against 36 s in the session that measured the earlier runs; the same design, commit bebb626, landed elsewhere in 1803 s. Run F (commit be0b3f3, comments and documents only, with no CPU reading) gave the same figures again in 2205 s (spec group 1760 s, faults 380 s) and 14,252 s of user and 231 s of system time, 241 CPU minutes; the spread between runs of the same design is that of the machine. All three miss the 30 minutes and the 200 CPU minutes on this machine; the row `ci-time` in `signoff/pending` holds it.
 
 CPU budget a bench, summing to 200 CPU minutes for the whole `.ci/run`, against run E (CPU time of the processes in each bench's run folders, read every second; all five corners where a bench runs them):
 
