@@ -58,7 +58,7 @@ receiver: rtl layout
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_rlow,ff_cold_rhigh
 
 walk-cap: rtl layout
-	$(SIGNOFF) sim signoff/linmark.toml walk --corner ss_cold --at capd=1.35p,1.65p
+	$(SIGNOFF) sim signoff/linmark.toml walk --corner ss_cold --at capd=1.35p,1.65p --at top=2n
 
 walk-trimmed: rtl layout
 	$(SIGNOFF) sim signoff/recorded/linmark.toml walk_trimmed --samples 8
@@ -83,6 +83,31 @@ crossed: rtl layout
 arm-mismatch: rtl layout
 	-$(SIGNOFF) sim signoff/recorded/linmark.toml arm_threshold -j 2 --corner ss_cold,ff_hot --samples 30 --out build/signoff/arm-mismatch
 	grep -E "^(threshold_mv|lobe_ratio|noise_ratio) =" build/signoff/arm-mismatch/spec/arm_threshold/*/run.log | sort -V
+
+# WALK OF THE SCHEMATIC
+# The walk bench on the schematics and on the extraction at the five corners, side by side, at
+# the nominal APD capacitance and echo width (the --at values keep walk_cap's and walk_shape's
+# sweeps out of these runs).
+WALK_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+WALK_NOMINAL := --at capd=1.5p --at top=2n
+
+.PHONY: walk-schematic
+walk-schematic: rtl layout
+	-$(SIGNOFF) sim signoff/linmark.toml walk --schematic -j 5 --corner $(WALK_CORNERS) $(WALK_NOMINAL) --out build/signoff/walk-schematic
+	-$(SIGNOFF) sim signoff/linmark.toml walk -j 5 --corner $(WALK_CORNERS) $(WALK_NOMINAL) --out build/signoff/walk-extracted
+	@echo "corner: walk_pp_ps schematic, extracted; walk_wide_pp_ps schematic, extracted (- for an echo left unmarked)"
+	@for corner in $$(echo $(WALK_CORNERS) | tr , ' '); do \
+	  line=$$corner; \
+	  for name in walk_pp_ps walk_wide_pp_ps; do \
+	    for run in schematic extracted; do \
+	      log=build/signoff/walk-$$run/spec/walk/$${corner}_capd_1.5p_top_2n/run.log; \
+	      test -s $$log || { echo "missing $$log"; exit 1; }; \
+	      value=$$(sed -n "s/^$$name = //p" $$log); \
+	      line="$$line $${value:--}"; \
+	    done; \
+	  done; \
+	  echo $$line; \
+	done
 
 .PHONY: trim-noise-check
 trim-noise-check: rtl layout

@@ -1,6 +1,6 @@
 Zero-crossing walk of the whole receiver, 2 uA to 20 mA, trim code 10000
 
-.param vdd=1.8 amp=2u capd=1.5p
+.param vdd=1.8 amp=2u capd=1.5p top=2n
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
@@ -15,8 +15,8 @@ vcode0 code0 0 0
 
 * APD AND INPUT NETWORK
 * Echo: 1 ns rise, 2 ns top, 1 ns fall. It starts at 0.5 ns, because the run is quiet until
-* then and still costs the full step.
-iapd 0 in pwl(0 0 0.5n 0 1.5n {amp} 3.5n {amp} 4.5n 0)
+* then and still costs the full step. The top is shortened for the other pulse widths.
+iapd 0 in pwl(0 0 0.5n 0 1.5n {amp} {1.5n+top} {amp} {2.5n+top} 0)
 capd in 0 {capd}
 lres in nl 250n
 rlres nl ndc 9.1

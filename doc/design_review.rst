@@ -318,9 +318,10 @@ then.
      - fatal
      - Clamps that hold ``in`` within the rails up to 20 mA, both lobes, at
        every corner.
-     - Later: ``overload`` at every corner and ``walk_wide_all``. Until
-       then ``walk`` prints the 20 mA delay and counts it unmarked when it
-       misses a window that reaches 5 ns past the normal delay.
+     - ``overload`` at every corner (20 mA rows, 50 mA reported) and
+       ``walk_wide_all``, both listed in ``signoff/pending``: the first
+       attempt at such clamps did not fit the wiring budget on ``in``
+       (W1 to W8 below).
    * - U2
      - Seven amplitudes miss the delay's peaks near 6.3 uA and 300 to
        450 uA: 226 ps against 197 ps at tt on 14 amplitudes.
@@ -331,7 +332,7 @@ then.
      - An echo of 2.3 ns FWHM walks 317 ps at tt and 265 ps at ss_cold.
      - serious
      - Walk taken from the input network over pulse width.
-     - Later: ``walk_shape`` at tt and ss_cold.
+     - ``walk_shape`` at tt and ss_cold, listed in ``signoff/pending``.
    * - U4
      - No corner is fast and hot, where the lvt PMOS clamp leaks 4.6 uA at
        rest and the noise is highest.
@@ -345,7 +346,8 @@ then.
        schematic does not hold.
      - serious
      - The capacitances that the walk relies on become drawn devices.
-     - Later: ``make walk-schematic``.
+     - ``make walk-schematic`` (recorded), listed in ``signoff/pending``
+       while the schematic and the extraction differ by more than 30 ps.
    * - U6
      - The supply reaches the comparator input at +23.4 dB, so 10 mV of
        ripple fires ``arm`` and ``stop`` on a quiet input.
@@ -395,7 +397,7 @@ then.
      - serious
      - ``walk_shape`` runs from 2 uA to 20 mA; the datasheet states the
        pulse widths.
-     - Later: ``walk_shape``.
+     - ``walk_shape``, listed in ``signoff/pending``.
    * - V3
      - A supply cancellation must match within about 3 % at 146 MHz; a
        low-passed dummy, a dummy in place of ``ref`` and an RC filter do not
@@ -416,3 +418,101 @@ then.
      - minor
      - Mended in the plan.
      - None needed.
+
+Third cut of the front end, first attempt
+-----------------------------------------
+
+The first attempt at the third cut added two limiters at ``in`` behind the
+clamps: a 500/0.15 standard-threshold NMOS to ``vss`` whose gate follows
+``in`` through an lvt follower in its own p-well, and a 300/0.15 one from
+``vdd`` whose gate sits on two lvt diodes. One reviewer with only the
+specification, the plan and that schematic read it by arithmetic, while a
+trial layout was drawn. Simulation of the schematic and the trial layout then
+answered each finding. The attempt was not taken, because the trial layout put
+245 fF of wiring on ``in`` against the 100 fF of the ``in_wiring`` row (W2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - The sinking limiter's rest gate level is ``in`` less an lvt Vgs, so
+       it does not track the standard threshold. From ss_cold to ff_hot the
+       gate rises at least 0.10 V against threshold, and the estimate gives
+       9 to 20 uA at rest at ff_hot against 0.4 uA.
+     - serious
+     - Simulation gave 0.31 uA at ff_hot (``clamp`` with copies of the
+       limiters at the TIA's node voltages, schematic). A gate set from a
+       standard-threshold replica servoed to the rest level would make the
+       rest current a ratio. Not built, with the attempt.
+     - The ``clamp`` rows, with each limiter added to its clamp.
+   * - W2
+     - The limiters add about 0.34 pF at ``in`` (junctions, and the overlap
+       of the sourcing limiter to its decoupled gate), about 0.66 pF of TIA
+       input capacitance against the plan's 0.4 pF, which puts the ring
+       near 217 MHz and moves the 2 uA crossing by about 70 ps.
+     - serious
+     - Confirmed: the 2 uA echo came 88 ps later at tt on schematics, and
+       the trial layout added 188 fF of wiring on ``in``, most of it the
+       coupling of the limiters' drain and source columns. The attempt was
+       not taken. A limiter for 20 mA needs a faster gate, so that a narrow
+       device carries the current, or a path through the core.
+     - ``in_wiring`` of the drawn block; ``walk``.
+   * - W3
+     - The PMOS clamp's 4.6 uA at rest at ff_hot does not follow from its
+       diode ratio (12 nA times 80/160 is 6 nA).
+     - serious
+     - At ff_hot the lvt PMOS diode carries its 12 nA with Vsg near zero, in
+       its linear region, so it cannot set the clamp's gate above its source,
+       where the clamp would be off. Not mended in this cut.
+     - ``clamp_p_rest`` at ff_hot, listed in ``signoff/pending``.
+   * - W4
+     - The limiter with its follower is a shunt loop at ``in`` (loop gain
+       about 10 at 14 mA, follower pole near 0.55 GHz), estimated at 15 deg
+       of phase margin without the feed-forward capacitance from ``in`` to
+       the gate and 50 deg with it, and not shown.
+     - minor
+     - Not taken with the attempt; a later form needs a loop probe at the
+       limiter's gate with 14 mA into ``in``.
+     - None yet.
+   * - W5
+     - The follower's 200 uA discharges about 0.8 pF of limiter gate at
+       0.25 V/ns, so about 1 mA still flows when ``in`` recrosses its rest
+       level at ss_cold and the 20 mA crossing moves earlier.
+     - minor
+     - Not taken with the attempt.
+     - None yet.
+   * - W6
+     - With the DC block at 0 V at power-up, the sourcing limiter feeds
+       28 to 50 mA from ``vdd`` until ``in`` comes within 0.37 V of rest,
+       four to six times the charger's 8 mA.
+     - minor
+     - Not taken with the attempt; a later form that feeds ``in`` from
+       ``vdd`` needs the peak supply current in ``power_up``.
+     - None yet.
+   * - W7
+     - The follower's isolated p-well puts about 40 fF of junction on its
+       output that the schematic does not hold.
+     - minor
+     - Not taken with the attempt.
+     - None yet.
+   * - W8
+     - The new legs add 0.2 mA of supply current (``lm_rx`` 9.0 mA against
+       the plan's 8.8 mA), within the 17.6 mA of the specification.
+     - minor
+     - None needed.
+     - ``supply_current``.
+
+Checked and found sound in the review: the first lobe at ss_cold (``in``
+0.70 V above rest, 0.12 V under ``vdd``, with the follower saturated), the
+second lobe (about 9 mA of inductor current, ``in`` at least 0.1 V above
+ground at every corner, so that the settle switch, the charger and the n+
+junctions on ``in`` stay off), 50 mA (``in`` about 0.17 V above ``vdd`` at
+ss_cold, under 0.2 V forward on the charger's drain), the sourcing limiter's
+rest current and its gate bias, the noise of the new devices, and the
+follower's rising edge.

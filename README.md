@@ -16,7 +16,7 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 
 ## Results
 
-Second cut, with the model, the trim logic's bench and flow, the integrator's benches and the arming threshold set by an explicit offset. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit bebb626 with an empty HOME (run D of the datasheet), green in 2955 s on 8 cores with 319 CPU minutes (user and system), on a machine on which the same commit took about 1.6 times as long as when it landed (1803 s). Run E, of commit 80f3369, which starts the longest runs first and splits one deck of the trim-only model bench, gave every figure to the last digit in 2553 s with 289 CPU minutes, and run F, of commit be0b3f3 (documents), again in 2205 s with 241 CPU minutes; all miss the 30 minutes and 200 CPU minutes of the plan on this machine, and the row `ci-time` in `signoff/pending` holds it with each bench's CPU time (design notes, CI time with five corners). The receiver's `signoff run` ended `SIGNOFF OPEN` with its four planted faults of every run caught and three rows open, each in `signoff/pending`: `model_walk`, and at ff_hot `clamp_p_rest` and `power_up_echo`. Both drawn blocks ended `SIGNOFF PASS`. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots.
+Second cut, with the model, the trim logic's bench and flow, the integrator's benches and the arming threshold set by an explicit offset. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run. The figures below come from one `.ci/run` on a clean clone of commit bebb626 with an empty HOME (run D of the datasheet), green in 2955 s on 8 cores with 319 CPU minutes (user and system), on a machine on which the same commit took about 1.6 times as long as when it landed (1803 s). Run E, of commit 80f3369, which starts the longest runs first and splits one deck of the trim-only model bench, gave every figure to the last digit in 2553 s with 289 CPU minutes, and run F, of commit be0b3f3 (documents), again in 2205 s with 241 CPU minutes; all miss the 30 minutes and 200 CPU minutes of the plan on this machine, and the row `ci-time` in `signoff/pending` holds it with each bench's CPU time (design notes, CI time with five corners). The receiver's `signoff run` ended `SIGNOFF OPEN` with its four planted faults of every run caught and three rows open, each in `signoff/pending`: `model_walk`, and at ff_hot `clamp_p_rest` and `power_up_echo`. The overload, `walk_wide_all` and `walk_shape` rows came later, with benches but no change to the circuits, and are open as well (below). Both drawn blocks ended `SIGNOFF PASS`. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -59,10 +59,17 @@ Rows of our own, for what the locked rows cannot see, from the same run except w
 | Shift of a 2 uA echo 1.2 us after a 20 mA echo, and marked | at most 50 ps, 1 | 9 ps, 1 | 40 ps, 1 | 24 ps, 1 | 3 ps, 1 | 3 ps, 1 | `echo_pair` |
 | Trim code after power-up from a discharged DC block, against the DC search; echo marked | within 1 step, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 0 (missed) | `power_up` |
 | Trim code with seeded noise at `in`, worst of 10 seeds | within 1 step | 1 | | | | | `trim_noise` |
+| `in` during a 20 mA echo, highest and lowest | within 0 V and `vdd` | 2.79, -1.01 V | 2.68, -1.05 V | 2.57, -0.98 V | 2.98, -1.02 V | 2.88, -0.95 V | `overload` (missed; recorded run) |
+| Largest voltage between two terminals of a device on `in` or `out`, 20 mA | at most 1.98 V | 2.81 V | 2.68 V | 2.60 V | 3.00 V | 2.93 V | `overload` (missed; recorded run) |
+| `in` during a 50 mA echo, highest and lowest (reported) | | 2.94, -1.12 V | 2.81, -1.15 V | 2.72, -1.07 V | 3.15, -1.15 V | 3.05, -1.07 V | `overload` (recorded run) |
+| Walk, 2 uA to 20 mA, every echo marked once | at most 250 ps | 2239 ps | 2219 ps | 2292 ps | 2057 ps | 2023 ps | `walk_wide_all` (missed) |
+| Walk, 2 uA to 20 mA, echoes of 2.3 and 2.6 ns FWHM | at most 250 ps | 1869, 2048 ps | 1857, 2021 ps | | | | `walk_shape` (missed; recorded run) |
 
-At ff_hot the lvt PMOS clamp leaks 4.62 uA at rest, which puts the rest level of `in` 34 mV below the level at which the DC-block charger stops; after the power-up reset the TIA is then saturated and the 2 uA echo is not marked. Both rows stand in `signoff/pending` for the third cut of the front end, which mends the clamps. The arming threshold in 30 mismatch samples (`make arm-mismatch`) misses in 1 sample at ss_cold and 15 at ff_hot; it waits for the trim that comes with the arming self-test (design notes, lm_arm).
+At ff_hot the lvt PMOS clamp leaks 4.62 uA at rest, which puts the rest level of `in` 34 mV below the level at which the DC-block charger stops; after the power-up reset the TIA is then saturated and the 2 uA echo is not marked. Both rows stand in `signoff/pending`.
 
-The schematic of the second cut alone misses the walk row at ss_cold. `signoff sim` runs of the schematics (before the `lm_tcomp` gate change and the `lm_arm` changes, on seven amplitudes) gave a walk of 219, 268, 212 and 232 ps, noise of 95, 88, 108 and 92 nA, jitter of 50, 45, 56 and 50 ps and a phase margin of 132, 131, 131 and 135 deg at tt, ss_cold, ss_hot and ff_cold. The extracted capacitance at the clamps' source nodes and gates in the drawn `lm_tia` brings the walk at ss_cold to 198 ps on those amplitudes (design notes, lm_tia).
+The recorded runs are `signoff sim` runs of `overload` at the five corners and of `walk` with the echo's top at 1.3 and 1.6 ns (2.3 and 2.6 ns FWHM) at tt and ss_cold, on the extraction of the design of commit d59f8ab, which this commit's circuits equal. A 20 mA echo drives `in` about 1 V beyond each rail, because the clamps' strips hold about 4 mA. The first attempt at the third cut of the front end put standard-threshold limiters behind the clamps. On schematics it kept `in` between 0.22 V and 61 mV below `vdd` at every corner, but drawn, the limiters put 245 fF of wiring on `in` against the 100 fF of the `lm_tia` row, so it was not taken. The 20 mA echo was then still marked 0.45 to 0.59 ns late, from the TIA's recovery from saturation (design notes, lm_tia; design review, third cut of the front end). The overload, `walk_wide_all` and `walk_shape` rows stand in `signoff/pending`. The arming threshold in 30 mismatch samples (`make arm-mismatch`) misses in 1 sample at ss_cold and 15 at ff_hot; it waits for the trim that comes with the arming self-test (design notes, lm_arm).
+
+The schematic of the second cut alone misses the walk row at ss_cold. `make walk-schematic` (the `walk` bench on the schematics and on the extraction, 13 amplitudes to 2 mA) gives 251.7, 276.5, 232.4, 247.1 and 228.3 ps on schematics against 223.8, 209.9, 213.2, 224.3 and 233.4 ps extracted at tt, ss_cold, ss_hot, ff_cold and ff_hot, 67 ps apart at ss_cold against the 30 ps that the plan asks (`walk-schematic` in `signoff/pending`). Earlier `signoff sim` runs of the schematics (before the `lm_tcomp` gate change and the `lm_arm` changes, on seven amplitudes) gave noise of 95, 88, 108 and 92 nA, jitter of 50, 45, 56 and 50 ps and a phase margin of 132, 131, 131 and 135 deg at tt, ss_cold, ss_hot and ff_cold.
 
 The drawn blocks (`signoff run signoff/lm_tia.toml` and `signoff run signoff/lm_pa1.toml` in the same `.ci/run`, both `SIGNOFF PASS`):
 
@@ -113,6 +120,7 @@ make receiver    # the whole receiver at typical: the function and walk benches
 make test        # builds everything, runs the tests and signoff on every configuration, prints signoff/pending
 make walk-cap    # walk at ss_cold with the APD capacitance at 1.35 and 1.65 pF (recorded, outside CI)
 make walk-trimmed # walk after trim in 8 mismatch samples at ss_cold (recorded, outside CI)
+make walk-schematic # walk on the schematics beside the extraction at every corner (recorded, outside CI)
 make crossed     # each block's shortest bench at the crossed corners of signoff/crossed/ (recorded, outside CI)
 make logic       # the lm_trim bench around the model in Icarus
 make flow        # the stock OpenROAD flow on lm_trim into build/flow

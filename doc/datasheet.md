@@ -25,10 +25,11 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 | DC block from the inductor to `vss` | | 1 | | uF |
 | Echo amplitude, walk specified | 0.002 | | 2 | mA |
 | Echo amplitude, marked (walk not specified above 2 mA) | 0.002 | | 20 | mA |
-| Echo shape | | 1 ns rise, 2 ns top, 1 ns fall | | |
+| Echo shape, walk specified | | 1 ns rise, 2 ns top, 1 ns fall (3 ns FWHM) | | |
+| Echo shape, walk shown | 1 ns rise, 1.3 ns top (2.3 ns FWHM) | | 1 ns rise, 1.6 ns top (2.6 ns FWHM) | |
 | `clk` during trim and load | | 10 | | MHz |
 
-Every figure below was simulated with the echo shape of this table, the input network of this table and `stop` loaded by a `sky130_fd_sc_hd__buf_4`.
+Every figure below was simulated with the specified echo shape of this table (the pulse-width rows with the other two), the input network of this table and `stop` loaded by a `sky130_fd_sc_hd__buf_4`.
 
 ## Ports
 
@@ -47,7 +48,7 @@ Every figure below was simulated with the echo shape of this table, the input ne
 | `code[4:0]` | CMOS | output | 0 V | `vdd` | trim code in use (offset binary, 10000 is zero correction) |
 | `done` | CMOS | output | 0 V | `vdd` | the search ended or a code was loaded |
 
-The logic inputs go to `lm_trim`, built of `sky130_fd_sc_hd` cells on `vdd`, and take that library's levels. Every bench drives them from rail to rail with 1 ns edges. `in` carries no DC current: the DC block holds the inductor's end at the rest level, which the TIA sets equal to its own output. During an echo `in` moves with the clamps; above 2 mA it leaves the rails at present, which the overload rows of the next front-end cut will bound.
+The logic inputs go to `lm_trim`, built of `sky130_fd_sc_hd` cells on `vdd`, and take that library's levels. Every bench drives them from rail to rail with 1 ns edges. `in` carries no DC current: the DC block holds the inductor's end at the rest level, which the TIA sets equal to its own output. During an echo `in` moves with the clamps. Above a few mA it leaves the rails: a 20 mA echo drives it to 2.6 to 3.0 V and then to -0.95 to -1.05 V over the corners (overload rows below), which forward-biases the junctions on `in` and stresses the devices there beyond 1.98 V. The marked range is 2 uA to 20 mA, and echoes above a few mA are not yet within the walk.
 
 ## Electrical characteristics
 
@@ -58,6 +59,9 @@ Figures are from one `.ci/run` on a clean clone of commit bebb626 (run D below),
 | Echoes of 2 mA, 63 uA and 2 uA marked once each after a trim | 3 | 3 | 3 | 3 | 3 | 3 | E |
 | Walk of `stop`, 2 uA to 2 mA, 13 amplitudes | at most 250 ps | 224 ps | 210 ps | 213 ps | 224 ps | 233 ps | E |
 | Walk of `stop`, 2 uA to 20 mA, 17 amplitudes (stretch, missed) | at most 250 ps | 2239 ps | 2219 ps | 2292 ps | 2057 ps | 2023 ps | E |
+| Walk of `stop`, 2 uA to 20 mA, every echo marked once (missed) | at most 250 ps † | 2239 ps | 2219 ps | 2292 ps | 2057 ps | 2023 ps | E |
+| Walk of `stop`, 2 uA to 20 mA, echoes of 2.3 and 2.6 ns FWHM with 1 ns edges (missed, recorded run R) | at most 250 ps † | 1869, 2048 ps | 1857, 2021 ps | | | | E |
+| Walk of `stop`, 2 uA to 2 mA, echoes of 2.3 and 2.6 ns FWHM (recorded run R) | | 321, 274 ps | 267, 206 ps | | | | E |
 | Walk with the APD capacitance at 1.35 and 1.65 pF | at most 250 ps † | 222, 223 ps | 221, 176 ps (seven amplitudes, recorded) | | | | E |
 | Walk after trim, 8 mismatch samples, seven amplitudes (`make walk-trimmed`, recorded) | at most 250 ps † | | 187 to 205 ps | | | | E |
 | Delay of `stop` after echo onset, 2 uA and 2 mA | | 4.93, 4.77 ns | 5.46, 5.39 ns | 5.45, 5.24 ns | 4.55, 4.47 ns | 4.61, 4.49 ns | E |
@@ -84,6 +88,9 @@ Figures are from one `.ci/run` on a clean clone of commit bebb626 (run D below),
 | Clamp current at rest, PMOS and NMOS | at most 0.4 uA † | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | 4.62, 0.06 uA (missed) | E |
 | Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm † | 447, 273 Ohm | 351, 329 Ohm | 529, 479 Ohm | 360, 183 Ohm | 344, 244 Ohm | E |
 | Gain from `vdd` to the comparator input, worst of 1 to 300 MHz | at most 24 dB † | 23.5 dB | 23.2 dB | 22.9 dB | 23.4 dB | 20.9 dB | E |
+| `in` during a 20 mA echo, highest and lowest (missed, recorded run R) | within 0 V and `vdd` † | 2.79, -1.01 V | 2.68, -1.05 V | 2.57, -0.98 V | 2.98, -1.02 V | 2.88, -0.95 V | E |
+| Largest voltage between two terminals of a device on `in` or `out`, 20 mA (missed, recorded run R) | at most 1.98 V † | 2.81 V | 2.68 V | 2.60 V | 3.00 V | 2.93 V | E |
+| `in` during a 50 mA echo, highest and lowest (recorded run R) | | 2.94, -1.12 V | 2.81, -1.15 V | 2.72, -1.07 V | 3.15, -1.15 V | 3.05, -1.07 V | E |
 | Shift of a 2 uA echo 1.2 us after a 20 mA echo | at most 50 ps † | 9 ps | 40 ps | 24 ps | 3 ps | 3 ps | E |
 | Model against transistors, walk over 2 uA to 2 mA, 13 amplitudes (missed) | at most 40 ps | 55 ps | | | | | M, E |
 | Model's walk, 2 uA to 2 mA, 13 amplitudes | | 207 ps | | | | | M |
@@ -91,7 +98,7 @@ Figures are from one `.ci/run` on a clean clone of commit bebb626 (run D below),
 | Trim logic bench around the model | 0 failures | 0 of 167 checks | | | | | L |
 | Trim logic, routed in sky130hd at 10 MHz: violations, worst setup and hold slack | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | | L |
 
-The walk up to 20 mA is a stretch goal and is missed: the 20 mA echo is marked about 2 ns late at every corner, after its clipped first lobe, within the walk bench's window (5 ns after the 2 uA mark). Echoes from 2 uA to 6.3 mA are marked within 0.21 ns of the 2 uA echo's delay at every corner, and walk at most 277 ps among themselves (ff_hot). At ff_hot the lvt PMOS clamp leaks 4.62 uA at rest, against 0.4 uA: the rest level of `in` falls to 0.727 V, 34 mV below the level at which the DC-block charger stops, so after a power-up reset the TIA stays saturated and a 2 uA echo is not marked (power-up row). The next front-end cut mends the clamps. The model's agreement with the transistors misses its 40 ps and is listed with three recorded attempts in the design notes. Only `SIGNOFF PASS` is signed off, and the receiver's configuration ends in `SIGNOFF OPEN` with these rows open.
+The walk up to 20 mA is a stretch goal and is missed: the 20 mA echo is marked about 2 ns late at every corner, after its clipped first lobe, within the walk bench's window (5 ns after the 2 uA mark). Echoes from 2 uA to 6.3 mA are marked within 0.21 ns of the 2 uA echo's delay at every corner, and walk at most 277 ps among themselves (ff_hot). At ff_hot the lvt PMOS clamp leaks 4.62 uA at rest, against 0.4 uA: the rest level of `in` falls to 0.727 V, 34 mV below the level at which the DC-block charger stops, so after a power-up reset the TIA stays saturated and a 2 uA echo is not marked (power-up row). The clamps are not mended yet: a first attempt with limiters behind them held `in` within the rails on schematics but did not fit the wiring budget on `in` when drawn (design notes, lm_tia). The model's agreement with the transistors misses its 40 ps and is listed with three recorded attempts in the design notes. Only `SIGNOFF PASS` is signed off, and the receiver's configuration ends in `SIGNOFF OPEN` with these rows open.
 
 | Block | Area | Row | Figure |
 |---|---|---|---|
@@ -100,6 +107,8 @@ The walk up to 20 mA is a stretch goal and is missed: the 20 mA echo is marked a
 | `lm_trim` (routed by the stock flow) | 890.85 um2 of cells in a 60 by 60 um block | | 112 cells |
 
 Run D: `.ci/run` on a clean clone of commit bebb626 with an empty HOME, green in 2955 s on 8 cores (the receiver's spec group 2442 s, its four planted faults 462 s) with 18,820 s of user and 295 s of system CPU time, on a machine that ran single-threaded benches about 1.35 times slower than the one of the earlier runs; the same commit landed in 1803 s. Run E, of commit 80f3369 (the runs reordered and one deck split), gave every figure of run D to the last digit in 2553 s with 17,057 s of user and 259 s of system time. The receiver's configuration ended `SIGNOFF OPEN` with `model_walk`, and at ff_hot `clamp_p_rest` and `power_up_echo`, open, and both drawn blocks `SIGNOFF PASS`.
+
+Run R: `signoff sim` runs of `overload` at the five corners and of `walk` with the echo's top at 1.3 and 1.6 ns at tt and ss_cold, on the extraction of the design of commit d59f8ab, whose circuits run D also simulated.
 
 ## Production trim and load
 

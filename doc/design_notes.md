@@ -33,6 +33,21 @@ Second cut, clamps referred to a replica of the rest level and a DC-block charge
 - **Walk met on the extraction, missed on the schematic.** At ss_cold the second cut walks 268 ps on schematics, 257 ps with only `lm_pa1` extracted, 208 ps with only `lm_tia` extracted and 198 ps with both (`walk`, private configurations that differ only in the layout keys). The wiring of the drawn `lm_tia` is therefore worth about 60 ps of walk at ss_cold, in the helpful direction. The nodes are isolated in the next note.
 - **The nodes behind it: the clamp sources and gates.** Walk decks at ss_cold on the extraction with groups of `lm_tia`'s 358 extracted capacitors removed: all of them 265 ps, those at the clamp drive nodes (gp, gn, sp1, sn1, sp, sn) 249 ps, those at sp and sn alone 253 ps, at gp alone 231 ps, at gn 202 ps; the groups at `a`, `out`, `in` and `ref`, at the bias lines, the replica, the cascode gate and the charger each moved it by 7 ps or less from 198 ps. The largest of them is 48 fF from sp (between the PMOS clamp and its series resistor) to ground, with 9 fF from gp to sp. Added to the schematic, sp 48 fF, sn 13 fF, gp-sp 9 fF and gn-sn 4 fF bring the schematic walk at ss_cold from 270 to 229 ps, and with the larger capacitors on gp and gn as well to 216 ps (100 fF on sp and 30 fF on sn to ground alone give 246 ps). Against the run without the sp and sn capacitors, they make the echoes of 2 to 63 uA 65 to 68 ps later and those of 200 and 630 uA only 13 to 21 ps later (2 mA 8 ps), so the late middle amplitudes no longer stand out. These are not drawn capacitors of the schematic yet: until they are, the schematic alone misses the walk row at ss_cold, and a layout change near the clamps can move the walk by up to about 50 ps.
 
+Third cut, first attempt: limiters behind the clamps for echoes to 20 mA. It holds `in` within the rails on schematics, but its drawn limiters put 245 fF of wiring on `in` against the 100 fF of the `in_wiring` row, so it was not taken, and the front end stays the second cut. Figures in this part come from private decks of the `walk` bench's input network and grid on schematics of the whole receiver, one transient an amplitude, unless a bench is named.
+
+- **Why the clamps cannot hold 20 mA.** Behind its 113 Ohm strip the PMOS clamp carries about 4 mA once its gate has fallen to ground, so for the top of a 20 mA echo `in` stands 2 V above rest (2.88 V at tt, 2.80 V at ss_cold). The inductor current grows to about 18 mA, and when the echo ends the NMOS clamp behind its own strip cannot supply it, so `in` falls to -1.1 V and the settle switch conducts. The 20 mA mark comes 2.1 ns late at tt and at ss_cold, and 11 mA there 1.3 ns late.
+- **Form tried.** The clamps kept the knee that the walk to 2 mA was tuned on, and two standard-threshold limiters took over past about 0.5 V from rest. A 500/0.15 NMOS sank from `in` with its gate `gf` driven by an lvt follower from `in` (200 uA), and a 300/0.15 NMOS fed `in` from `vdd` on the lobe after the echo, its gate on a stack of two lvt diodes at about 1 uA, decoupled by a MOS capacitor. A PMOS limiter of the same strength at a static gate would need about 1000 um by a square-law estimate, with several times the junction and overlap on `in`, so it was not tried.
+- **Limiter gate lost to body effect.** With the follower's body on `vss`, its Vgs reached 0.93 V at ss_cold while the limiter drew 13 mA, and `in` peaked at 1.63 V against `vdd` at 1.62 V (20 mA, 40 um follower). With the follower in its own p-well on its source, `in` peaked at 1.56 V there. A wider limiter did not help (1.56 V at 500 and at 600 um, 1.58 V at 400 um, 1.61 V at 300 um), because the sum of the follower's Vgs and the limiter's threshold sets the level.
+- **lvt limiters leak at ff_hot.** An lvt limiter of 300 um carried 3.2 uA at rest at ff_hot with an lvt follower, and one of 600 um 1.3 uA with a standard-threshold follower. The standard-threshold limiters carried 0.31 uA (sinking) and 0.034 uA (sourcing) there (`clamp` with copies of the limiters held at the TIA's node voltages, schematic).
+- **Gate of the second limiter.** With a standard-threshold diode over the lvt diode, the second limiter conducted from about 0.22 V below rest and carried 0.5 uA at rest at tt. Two lvt diodes set its gate near 1.16 V at tt, so that it started about 0.4 V below rest.
+- **Overload with the limiters.** A 20 mA echo kept `in` between 0.30 and 1.44 V at tt, 0.36 and 1.56 V at ss_cold, 0.25 and 1.49 V at ss_hot, 0.33 and 1.35 V at ff_cold and 0.22 and 1.31 V at ff_hot (`overload`, schematic), 61 mV below `vdd` at ss_cold. A 50 mA echo took `in` 0.10 V above `vdd` at ss_cold and 0.06 V at ss_hot.
+- **Large echoes still late.** With `in` held, the 20 mA echo was marked 0.45 to 0.59 ns after the earliest echo over the five corners (walk from 2 uA to 20 mA 542, 509, 590, 488 and 452 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot), and none was unmarked. The delay from `out` crossing `ref` to `stop` stays within 1.56 to 1.70 ns from 2 uA to 20 mA (ss_cold), so the lateness is in the TIA. At ss_cold `in` crosses its rest level 0.1 ns after the 2 uA echo does, and `out` crosses `ref` a further 0.4 ns later. `out` sits at 0.06 V for the whole echo, and after the crossing only RL pulls it up, against the clamp drive's coupling capacitors, at about 1.6 V/ns. A 40 um NMOS follower that keeps `out` above 0.3 to 0.5 V moved the 20 mA mark by less than 10 ps and brought 2 mA earlier, so it was dropped. Three limiter forms were recorded against the wide walk: a 300 um lvt limiter with a standard-threshold follower (490 and 452 ps at tt and ss_cold), a 300 um standard-threshold limiter with an lvt follower on `vss` (574 and 549 ps), and the form above (542 and 509 ps).
+- **Pulse width with the limiters.** For echoes of 2.3 and 2.6 ns FWHM the walk from 2 uA to 20 mA was 408 and 471 ps at tt and 400 and 450 ps at ss_cold (2 uA to 2 mA 304 and 255 ps at tt, 291 and 230 ps at ss_cold).
+- **Limiters cost the small echo.** The junctions of the limiters on `in` and the overlap of the second limiter to its decoupled gate load `in`, and the 2 uA echo came 88 ps later at tt. The walk from 2 uA to 2 mA on schematics went from 252 to 261 ps at tt and from 277 to 250 ps at ss_cold. With limiters of 200 and 100 um it was 239 ps at tt and 263 ps at ss_cold, and `in` reached 1.67 V at ss_cold.
+- **The limiters do not fit the wiring budget on `in`.** Drawn next to the `in` track inside the first row's guard ring, the limiters brought the extracted wiring on `in` from 57 to 245 fF (`signoff run` of the block's own configuration, on a trial layout with DRC and LVS clean). Most of it is the coupling between the limiters' drain and source columns across each gate, about 1.5 fF for every 10 um of width with metal1 along the columns and 0.6 fF with li alone, and a trial with li columns gave 163 fF with about 10 Ohm in series on each side of the sinking limiter. By that figure the limiters could have about 280 um between them within 100 fF, which does not hold `in` below `vdd` at ss_cold. A review of the form by reading and arithmetic only (design review, third cut of the front end) also put the limiters' junctions and overlaps at about 0.34 pF on `in` (0.66 pF of TIA input capacitance against the plan's 0.4 pF, a ring near 217 MHz). A limiter for 20 mA needs a gate that moves faster than `in` itself, so that a narrow device carries the current, or a path that sinks the echo through the core, and neither was designed in this cut.
+- **Clamp gates as drawn capacitors.** With the extracted capacitance of the second cut's clamp drive nodes added to the limiter schematic (about 200 fF at `gp`, 175 fF at `gn`, 60 fF at `sp`), its walk to 2 mA moved by -24, -26, +10, -3 and -8 ps (tt, ss_cold, ss_hot, ff_cold, ff_hot), most of it from `gp` and `gn`. On the second cut, 5 by 5 um and 7 by 7 um MIM capacitors from each clamp gate to `vss` gave 236 and 220 ps at tt but 281 and 283 ps at ss_cold, where the extraction walks 210 ps. The part of the extracted capacitance that the walk relies on there is the coupling of `gp` to `out` and to `sp1` and the load of `sp` (design notes above), not a load on the gates, so no capacitor was added to the schematic.
+- **PMOS clamp at ff_hot, not mended.** The bias diode of the lvt PMOS clamp cannot set the gate above its source, and at ff_hot the clamp carries 4.5 uA with Vsg near zero (an lvt PMOS diode of 1/0.35 carries 30 nA at 0.02 V there and at 0.37 V at ss_cold). A diode whose drain is held low through a follower back to its gate would let the gate rise above the source, but the follower needs about 0.3 to 0.5 V of shift at every corner, where the standard-threshold PMOS gives 0.73 to 0.97 V and the lvt one 0.02 to 0.37 V at 30 nA, and it would leave `gp` without a restoring path for tens of microseconds after a large echo. It was not built.
+
 ### Layout of lm_tia
 
 The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from one table of device sizes at the top of the script. The devices stand in six rows, each over a channel with one met3 track a net. Diffusion columns and resistor heads drop to their track on met2, gate spines and tap stubs on met1, and nets that appear in more than one row run up met4 risers at the left edge. Every transistor has its own tap strip above its gate bar, inside its own n-well for a PMOS device. The first row holds every device on `in` (M1, the feed-forward device, the settle switch, the clamps and their series resistors, RF, the charger's output device and its input pair), and the `in` track runs nearest the devices. A p+ guard ring surrounds that row, with its lower and upper sides on li so that the terminals cross them on met1 and met2. Each resistor stands between two shorted dummy strips, except the two short clamp resistors, and the two long filter resistors are split into strips in series. The MIM capacitors and the replica load (one 62 um strip) sit in the top row, away from `in`.
@@ -177,6 +192,9 @@ Third cut: an arbiter in place of the first-edge flop. Figures are from `tcomp_g
 - **Whole run with the model and the trim benches.** `.ci/run` of commit a1a9785 on a clean clone took 3435 s on 8 cores, against 1663 s before this work: the receiver's spec group 1972 s and its faults 1433 s, while a recorded run of two simulations and a low-priority model run shared the machine for most of it. The model bench takes 6 to 12 minutes a corner on two threads (its `lm_tia` raster and DC sweeps, `pa_dac`, and at tt the transistors' walk), and the fault `dac_msb_swap_model` runs it again at every corner, two corners at a time, which is most of the fault time. `late_arm` (15 minutes at tt, its runs one after another) is the other long stretch. A trim-only model bench for `model_trim` and its fault (the network linearised at rest, which is where a trim runs) would take off most of the fault time; it is not built.
 - **Start-up loads.** `startup` loaded every bias output with a 4/1 diode. Each output now feeds the bias diode of its own block, and `lm_arm` whole. The bias error stays below 1e-6 % at every corner, and the start-up device carries under 1e-12 nA at the end of the ramp, with a peak of 1 to 77 nA during it, which shows that the probe reads the device. The disconnected start-up device of `bias_startup_open` still gives 100 % at tt and ss_cold.
 - **Arm window with noise.** `arm_noise` gives a 2 uA echo with seeded noise at `in` of the input-referred spectrum of a normal-mode `.noise` run (1 MHz to 1 GHz, 7.97 mV rms at the comparator input), with its slow band as points 5 ns apart from time zero and its fast band at 0.25 ns from 45 ns before the echo. With ten seeds at tt, `cmp` rose up to 8 times after the mark while `arm` was high (44 in all), every echo was marked once, 4875 to 5045 ps after its onset (4917 ps without noise), and the first-edge latch gave no second `stop`. The injected noise over the 30 ns before the echo was 5.007 mV against 4.920 mV predicted, and the bench fails itself outside 0.8 to 1.25 of the prediction.
+
+- **Sweeps crossed in `signoff sim`.** `signoff sim signoff/linmark.toml walk` runs every `at` value of every row on the bench at every corner given, so with `walk_cap` and `walk_shape` one call made 25 runs, among them capacitance and pulse width crossed. `make walk-schematic` and `make walk-cap` pin the other parameter with a second `--at`, which gives one run a corner and value.
+- **Overload bench.** `overload` finds the devices on `in` and `out` of `lm_tia` and on `out` and `ref` of `lm_pa1` in the netlist that signoff writes, schematic or extracted, and takes the largest voltage between any two of their terminals over a 20 ns run with one echo. Devices whose terminals sit on `vdd` and `vss` show the supply itself (1.98 V at the ff corners), and where several devices tie the one named is the first in netlist order. On the extraction the 50 mA echo raises `in` only to 2.94 V against 2.79 V for 20 mA at tt, while the schematic goes to 3.47 V; the cause was not found. The bench takes about 2.1 CPU minutes a corner (budget 10 at five corners).
 
 ### CI time with five corners
 
