@@ -234,7 +234,7 @@ CPU budget a bench, summing to 200 CPU minutes for the whole `.ci/run`, against 
 | the rest: `tia_settle`, `psrr`, `supply`, `loop`, `startup`, `logic`, `trim_sign`, `bias_startup_open`, both drawn blocks' configurations, the builds and the unit tests | 5 | 7.9 |
 | whole `.ci/run` | 200 | 288.6 |
 
-Every bench runs about 1.4 times its budget on this machine, so the budgets hold only on one about 1.45 times faster. The next cuts in order of size would be `trim_noise`'s noise source (its 5 ns points double the time points of each trim) and `late_arm`'s number of runs, both of which move figures and need the comparison of before and after.
+Every bench runs about 1.4 times its budget on this machine, so the budgets hold only on one about 1.45 times faster. In run H (`.ci/run` of commit 7861a51, with `overload` and `walk_shape` added) every bench took about 1.3 times its run E time again, 386 CPU minutes and 3391 s in all; `overload` took 9.8 CPU minutes against its budget of 10, and `walk` with its eleven runs 46.6, about 17 of them `walk_shape`'s four against a budget of 15. The next cuts in order of size would be `trim_noise`'s noise source (its 5 ns points double the time points of each trim) and `late_arm`'s number of runs, both of which move figures and need the comparison of before and after.
 
 ## Crossed corners
 
