@@ -109,6 +109,27 @@ walk-schematic: rtl layout
 	  echo $$line; \
 	done
 
+# WALK AT THE TWELVE CROSSINGS
+# Supply at 1.62 and 1.98 V, -20 and 85 C, with tt, ss and ff transistors, on the walk grid
+# and at twelve amplitudes a decade.
+CROSSINGS := tt_cold_low,tt_hot_low,tt_cold_high,tt_hot_high,ss_cold_low,ss_hot_low,ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low,ff_cold_high,ff_hot_high
+
+.PHONY: walk-crossings
+walk-crossings: rtl layout
+	-$(SIGNOFF) sim signoff/recorded/crossings.toml walk -j 8 --corner $(CROSSINGS) --out build/signoff/walk-crossings
+	-$(SIGNOFF) sim signoff/recorded/crossings.toml walk -j 8 --corner $(CROSSINGS) --at per_decade=12 --out build/signoff/walk-crossings-fine
+	@echo "corner: walk_pp_ps four and twelve a decade (- for an echo left unmarked)"
+	@for corner in $$(echo $(CROSSINGS) | tr , ' '); do \
+	  line=$$corner; \
+	  for run in walk-crossings walk-crossings-fine; do \
+	    log=$$(ls build/signoff/$$run/spec/walk/$$corner*/run.log 2>/dev/null | head -n 1); \
+	    test -s "$$log" || { echo "missing $$run log of $$corner"; exit 1; }; \
+	    value=$$(sed -n "s/^walk_pp_ps = //p" $$log); \
+	    line="$$line $${value:--}"; \
+	  done; \
+	  echo $$line; \
+	done
+
 .PHONY: trim-noise-check
 trim-noise-check: rtl layout
 	$(SIGNOFF) sim signoff/recorded/linmark.toml trim_noise_check --corner tt --samples 0

@@ -1,7 +1,8 @@
 Zero-crossing walk of the whole receiver, 2 uA to 20 mA, trim code 10000
 
-.param vdd=1.8 amp=2u capd=1.5p top=2n
+.param vdd=1.8 amp=2u capd=1.5p top=2n per_decade=4
 .csparam supply={vdd}
+.csparam per_decade={per_decade}
 
 vdd vdd 0 {vdd}
 vlogic vdd_buf 0 {vdd}
@@ -44,10 +45,16 @@ set narrow_min = 1e9
 set narrow_max = -1e9
 set wide_min = 1e9
 set wide_max = -1e9
-* Four levels a decade, each its own transient from the operating point. A run stops once its
-* mark has risen, and its window reaches 11 ns past the onset, over 5 ns past the latest
-* normal mark (5.6 ns at ss_cold).
-foreach level 2000n 3557n 6325n 11247n 20000n 35566n 63246n 112468n 200000n 355656n 632456n 1124683n 2000000n 3556559n 6324555n 11246827n 20000000n
+* Four levels a decade, each its own transient from the operating point, or twelve a decade
+* for the recorded runs. A run stops once its mark has risen, and its window reaches 11 ns
+* past the onset, over 5 ns past the latest normal mark (5.6 ns at ss_cold).
+set levels = ( "2000n" "3557n" "6325n" "11247n" "20000n" "35566n" "63246n" "112468n" "200000n" "355656n" "632456n" "1124683n" "2000000n" "3556559n" "6324555n" "11246827n" "20000000n" )
+set narrow = 13
+if per_decade = 12
+  set levels = ( "2000n" "2423n" "2936n" "3557n" "4309n" "5220n" "6325n" "7662n" "9283n" "11247n" "13626n" "16508n" "20000n" "24231n" "29356n" "35566n" "43089n" "52203n" "63246n" "76624n" "92832n" "112468n" "136258n" "165081n" "200000n" "242306n" "293560n" "355656n" "430887n" "522031n" "632456n" "766237n" "928318n" "1124683n" "1362584n" "1650808n" "2000000n" "2423055n" "2935599n" "3556559n" "4308869n" "5220314n" "6324555n" "7662374n" "9283178n" "11246827n" "13625841n" "16508084n" "20000000n" )
+  set narrow = 37
+end
+foreach level $levels
   alterparam amp = $level
   reset
   stop when v(stop) > $high
@@ -60,6 +67,7 @@ foreach level 2000n 3557n 6325n 11247n 20000n 35566n 63246n 112468n 200000n 3556
   meas tran t_stop when v(stop)=$half rise=1
   let count = $count + 1
   set count = $&count
+  let narrow_count = $narrow
   if t_stop > 0
     let delay = (t_stop - 0.5n)*1e12
     echo "delay_ps_$level = $&delay"
@@ -71,7 +79,7 @@ foreach level 2000n 3557n 6325n 11247n 20000n 35566n 63246n 112468n 200000n 3556
     if delay > high_delay
       set wide_max = $&delay
     end
-    if count < 14
+    if count <= narrow_count
       let low = $narrow_min
       let high_delay = $narrow_max
       if delay < low
@@ -83,7 +91,7 @@ foreach level 2000n 3557n 6325n 11247n 20000n 35566n 63246n 112468n 200000n 3556
     end
   else
     echo "no stop edge at $level"
-    if count < 14
+    if count <= narrow_count
       let unmarked = $unmarked + 1
       set unmarked = $&unmarked
     else
@@ -93,8 +101,8 @@ foreach level 2000n 3557n 6325n 11247n 20000n 35566n 63246n 112468n 200000n 3556
   end
 end
 
-* A walk over a missing edge means nothing, so it is not printed. The four levels above
-* 2 mA count only for the wide range.
+* A walk over a missing edge means nothing, so it is not printed. The levels above 2 mA
+* count only for the wide range.
 echo "unmarked = $unmarked"
 echo "unmarked_wide = $unmarked_wide"
 let missing = $unmarked

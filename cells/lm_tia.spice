@@ -23,6 +23,36 @@ xmp a pbf vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40 ad=29 as=30.5 pd=231
 xm2 out cas a vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=12 ad=6.96 as=7.54 pd=55.6 ps=60.2
 xrl vdd out vss sky130_fd_pr__res_high_po w=2.85 l=8
 
+* LOAD LEVEL
+* RL returns to vdd, so the pull-up that lifts out after a clipped lobe grew with the supply
+* and large echoes were marked early at 1.98 V. The sink on out takes what RL carries above a
+* fixed level near 1.6 V, so RL acts as if returned to that level while the supply is above
+* it, and to vdd below it. The level is a PMOS Vgs, which falls with temperature, on a bias
+* current through a resistor, which rises. It is referred to vss, not to rep: a level of one
+* lvt Vgs above rep sat 0.2 V lower at ff than at ss, and the sink it left on at ff, 1.62 V,
+* 85 C took the margin of the arming threshold from the 2 uA lobe.
+xmla levelgate ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA
+xmlb levelgate levelgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlc level levelgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Four strips as drawn, since each adds its own contact resistance.
+xrlevel1 level level1 vss sky130_fd_pr__res_high_po w=0.69 l=14
+xrlevel2 level1 level2 vss sky130_fd_pr__res_high_po w=0.69 l=14
+xrlevel3 level2 level3 vss sky130_fd_pr__res_high_po w=0.69 l=14
+xrlevel4 level3 vss vss sky130_fd_pr__res_high_po w=0.69 l=14
+xrtop vdd top vss sky130_fd_pr__res_high_po w=0.69 l=20   $ under twelve times RL, for the mirror's loss
+xmtop sink level top top sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ own well, held at 5 uA
+xmtb sink ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmts top sink vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ takes the rest of the xrtop current
+xmto out sinkf vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=12 ad=1.74 as=2.03 pd=15.5 ps=18.1   $ small, each fF on out costs walk
+xmtr rep sinkf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ for the replica load, RL/xrlr of xmto
+* The sink need follow only the supply, so its gate is filtered to about 50 kHz, below the
+* band of a trim. Unfiltered, it carried the noise of the level into out, where the loop
+* cannot reduce it below the ring, and the trim-mode noise at the comparator input rose by
+* half. The PMOS sits in a well on its source, so that its junction leaks towards sink and
+* sinkf holds no charge of its own.
+xmtf sinkf vss sink sink sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ about 1.4 MOhm
+xcsink vss sinkf vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * FEED-FORWARD COMMON SOURCE
 * Gain about one, straight into the output: it leaves saturation before the cascode does.
 xm3 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

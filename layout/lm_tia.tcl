@@ -57,6 +57,16 @@ set mos {
   xmgs     nfet_01v8     56    1    14  gs      ib      vss   vss
   xmchd    pfet_01v8     4     0.15 1   gch     gch     vdd   vdd
   xmchoff  pfet_01v8     1     0.15 1   gch     settle  vdd   vdd
+  xmla     nfet_01v8     4     1    1   levelgate ib    vss   vss
+  xmlb     pfet_01v8_lvt 4     2    1   levelgate levelgate vdd vdd
+  xmlc     pfet_01v8_lvt 4     2    1   level   levelgate vdd vdd
+  xmtop    pfet_01v8     20    1    2   sink    level   top   top
+  xmtb     nfet_01v8     1     1    1   sink    ib      vss   vss
+  xmts     nfet_01v8     1     1    1   top     sink    vss   vss
+  xmto     nfet_01v8     12    1    12  out     sinkf   vss   vss
+  xmtr     nfet_01v8     0.42  1    1   rep     sinkf   vss   vss
+  xmtf     pfet_01v8_lvt 0.42  20   1   sinkf   vss     sink  sink
+  xcsink   nfet_01v8     20    10   1   vss     sinkf   vss   vss
 }
 
 # Resistors: strip width, total length, strips in series, ends, dummy strips beside them.
@@ -74,6 +84,8 @@ set res {
   xrdm  0p69  6.4   1  sp1  sn1  1
   xrdr  0p69  14.9  1  sn1  rep  1
   xrr   0p69  190   8  out  ref  1
+  xrtop 0p69  20    1  vdd  top  1
+  xrlevel 0p69 56   4  level vss 1
 }
 
 # MIM capacitors: side lengths, top plate, bottom plate.
@@ -97,10 +109,10 @@ foreach {name w l top bottom} $mim {
 set rows {
   {xmch xms xm3 xm1 xrf xrsp xrsn xmcn xmcp xmpa xmpb}
   {xm2 xmp xrl xm1r xm2r xmpr xcrep xmbp7 xmbp8 xmbp9 xmbp10 xmbp11 xmbp12}
-  {xmb0 xmb1 xmb4 xrb4 xcdc1 xmb2 xmb3 xcdc2 xrpf}
+  {xmb0 xmb1 xmb4 xrb4 xcdc1 xmb2 xmb3 xcdc2 xrpf xrlevel xmla xmlb xmlc}
   {xrdo xrdm xrdr xmbp1 xmbp2 xmbp3 xmbp4 xmbp5 xmbp6 xmdn xmdp}
   {xmsi xmdo xmnb xmna xmg xmgs xmsip xmct xmcs xmchd xmchoff xmbn1 xmbn2 xmbn3 xmbn4 xrr}
-  {xcr xccp xccn xrlr}
+  {xcr xccp xccn xmto xrlr xrtop xmtop xmts xmtb xmtf xmtr xcsink}
 }
 
 # DRAWING HELPERS

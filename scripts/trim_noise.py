@@ -162,11 +162,15 @@ def main():
         spectrum = size_noise(workdir, header, netlist)
         timing = trim_sequence.Timing(ramp=0.0, release=RELEASE)
 
+        # The source's points lie halfway between the clock edges, which fall on its 5 ns grid.
+        # A point at an edge cut the step there, and d_cosim stopped one seed on a time
+        # reversal when ngspice then rejected the step after the logic had taken the edge.
         def trim_with(seed):
             folder = workdir / f"seed_{seed}"
             folder.mkdir(exist_ok=True)
             noise = folder / "noise.inc"
-            write_source(noise, *noise_source(seed, spectrum, timing.stop),
+            times, currents = noise_source(seed, spectrum, timing.stop)
+            write_source(noise, times + SAMPLE_STEP / 2, currents,
                          source_comment(spectrum, seed, timing.stop))
             trace = trim_sequence.run(folder, header, netlist, vdd, timing, noise)
             return trim_sequence.trim_steps(trace, vdd, timing)
