@@ -23,6 +23,7 @@ MAX_STEP = 100e-12
 WORKERS = 4                    # ngspice runs at once
 SEARCH_POINTS = 3              # each round of the search quarters the interval
 SEARCH_ROUNDS = 8              # eight quarterings narrow it as far as 16 halvings
+FLOOR_ROUNDS = 4               # and four more the interval below the smallest armed echo
 ATTEMPTS = 3
 RESOLUTION = 2e-12             # smallest overdrive tried near the threshold
 # The flop's reset race sits where cmp rises with arm, a comparator delay after the crossing
@@ -222,6 +223,20 @@ def narrow(low, high, results):
     return low, high
 
 
+def bracket(floor, points, results):
+    """The floor and the armed points after a round of echoes. results are (amplitude, lead or
+    None); an echo that does not arm raises the floor, one that arms joins the points."""
+    points = list(points)
+    for amplitude, lead in results:
+        if lead is None:
+            floor = max(floor, amplitude)
+        else:
+            points.append((amplitude, lead))
+    if any(amplitude <= floor for amplitude, _ in points):
+        raise BenchError("an echo armed at or below an amplitude that did not arm")
+    return floor, points
+
+
 def interleave(targets, ways=WORKERS):
     """The targets cut into ways runs of neighbours, taken a step of each run at a time, so that
     side by side echoes step down as ways single ones would, each from the lead above it."""
@@ -354,13 +369,21 @@ def main():
             amplitudes = search_amplitudes(low, high)
             results = [(amplitude, lead_of(timing))
                        for amplitude, timing in zip(amplitudes, runner.echoes(amplitudes, SEARCH_END))]
-            for amplitude, lead in results:
-                if lead is None:
-                    floor = max(floor, amplitude)
-                else:
-                    points.append((amplitude, lead))
+            floor, points = bracket(floor, points, results)
             low, high = narrow(low, high, results)
         print(f"zero_lead_na = {1e9 * next_amplitude(points, 0.0, floor):.4f}")
+
+        # FLOOR
+        # The search closes in on the zero lead, and may leave the floor far below the arming
+        # threshold. The lead follows the logarithm of the overdrive over the threshold, so with
+        # a distant floor the interpolation put every target below about -0.5 ns near one
+        # amplitude at ss_cold. The interval under the smallest armed echo is quartered again.
+        for _ in range(FLOOR_ROUNDS):
+            amplitudes = search_amplitudes(floor, min(amplitude for amplitude, _ in points))
+            results = [(amplitude, lead_of(timing))
+                       for amplitude, timing in zip(amplitudes, runner.echoes(amplitudes, SEARCH_END))]
+            floor, points = bracket(floor, points, results)
+        print(f"floor_na = {1e9 * floor:.4f}")
 
         # STEPPED LEADS
         # Targets run WORKERS at a time, each planned from the points found before its batch, and

@@ -328,6 +328,25 @@ def test_narrow_keeps_the_interval_around_the_first_positive_lead():
     assert late_arm.narrow(0.8e-6, 1.6e-6, [(1.2e-6, None), (1.0e-6, None)]) == pytest.approx((1.2e-6, 1.6e-6))
 
 
+def test_bracket_raises_the_floor_and_keeps_the_armed_points_in_both_orders():
+    results = [(0.9e-6, None), (1.1e-6, -0.4e-9), (1.0e-6, None), (1.3e-6, 0.2e-9)]
+    for order in (results, results[::-1]):
+        floor, points = late_arm.bracket(0.8e-6, [(2e-6, 0.9e-9)], order)
+        assert floor == pytest.approx(1.0e-6)
+        assert sorted(points) == pytest.approx([(1.1e-6, -0.4e-9), (1.3e-6, 0.2e-9), (2e-6, 0.9e-9)])
+
+
+def test_bracket_keeps_a_floor_above_the_round():
+    floor, points = late_arm.bracket(1.05e-6, [], [(1.0e-6, None), (1.2e-6, 0.1e-9)])
+    assert floor == pytest.approx(1.05e-6)
+    assert points == [(1.2e-6, 0.1e-9)]
+
+
+def test_bracket_refuses_an_echo_armed_below_one_that_did_not_arm():
+    with pytest.raises(late_arm.BenchError):
+        late_arm.bracket(0.8e-6, [], [(1.0e-6, 0.1e-9), (1.1e-6, None)])
+
+
 def test_plan_interpolates_within_the_leads_found():
     amplitudes = [1.2e-6 + 1e-12 * np.exp(k) for k in (2.0, 5.0, 9.0)]
     points = [(a, law(a)) for a in amplitudes]
