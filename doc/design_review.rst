@@ -288,6 +288,26 @@ only the specification, the plan and the changed block (C3).
        ``signoff/pending`` (``arm-mismatch``).
 
 
+Found at 1.98 V and 85 C
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ss, 1.98 V, 85 C walk was 321 ps: after a clipped lobe only RL,
+       tied to ``vdd``, lifts ``out``.
+     - serious
+     - A sink on ``out`` returns RL to about 1.6 V.
+     - ``walk`` in ``signoff/linmark_hot_high.toml``; ``make
+       walk-crossings``.
+
 Before the third cut
 --------------------
 

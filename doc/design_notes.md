@@ -48,6 +48,19 @@ Third cut, first attempt: limiters behind the clamps for echoes to 20 mA. It hol
 - **Clamp gates as drawn capacitors.** With the extracted capacitance of the second cut's clamp drive nodes added to the limiter schematic (about 200 fF at `gp`, 175 fF at `gn`, 60 fF at `sp`), its walk to 2 mA moved by -24, -26, +10, -3 and -8 ps (tt, ss_cold, ss_hot, ff_cold, ff_hot), most of it from `gp` and `gn`. On the second cut, 5 by 5 um and 7 by 7 um MIM capacitors from each clamp gate to `vss` gave 236 and 220 ps at tt but 281 and 283 ps at ss_cold, where the extraction walks 210 ps. The part of the extracted capacitance that the walk relies on there is the coupling of `gp` to `out` and to `sp1` and the load of `sp` (design notes above), not a load on the gates, so no capacitor was added to the schematic.
 - **PMOS clamp at ff_hot, not mended.** The bias diode of the lvt PMOS clamp cannot set the gate above its source, and at ff_hot the clamp carries 4.5 uA with Vsg near zero (an lvt PMOS diode of 1/0.35 carries 30 nA at 0.02 V there and at 0.37 V at ss_cold). A diode whose drain is held low through a follower back to its gate would let the gate rise above the source, but the follower needs about 0.3 to 0.5 V of shift at every corner, where the standard-threshold PMOS gives 0.73 to 0.97 V and the lvt one 0.02 to 0.37 V at 30 nA, and it would leave `gp` without a restoring path for tens of microseconds after a large echo. It was not built.
 
+Load level: walk at 1.98 V and 85 C. The walk row holds over 1.62 to 1.98 V and -20 to 85 C, but the locked corners put slow transistors only at 1.62 V and typical ones only at 1.8 V and 27 C. At ss, 1.98 V, 85 C with high passives the second cut walked 321.2 ps, and 255.4 ps at tt, 1.98 V, 85 C (`signoff/linmark_hot_high.toml`, extracted core). Figures in this part come from private decks of the `walk` bench's input network and 13 amplitudes, on the extracted core with the other blocks on schematics, at the twelve crossings of 1.62 and 1.98 V, -20 and 85 C with tt, ss and ff transistors and at tt, unless a bench is named.
+
+- **Cause.** At ss, 85 C the crossing of `out - ref` for 2 mA led the one for 2 uA by 134 ps at 1.98 V and by 39 ps at 1.62 V, while the chain behind added the same 166 ps at both supplies. After the clipped first lobe `in` swings below rest, M1 turns off, node `a` rises to the supply and the cascode turns off, so only RL lifts `out`, at (vdd - out)/RL. With RL returned to an ideal 1.62 V source the same corner walked 231.7 ps.
+- **Level wanted.** RL and the replica load returned to an ideal level of rep + V0 (never above `vdd` less 30 mV) walked at most 235 ps over the thirteen for V0 of 0.7 V and 218 ps for 0.8 V. Cold corners want a higher level (ss_cold 278 ps at 0.6 V), hot ones a lower (ss, 1.98 V, 85 C 250 ps at 0.9 V).
+- **A sink, not a regulator.** A rail for RL would have to hold about 1 mA of load step for the length of an echo, tens of pF at tens of mV of droop, behind a loop of its own. Because only the supply moves the level, a DC sink on `out` does the same: it takes (vdd - level)/RL, measured by a resistor of about twelve times RL from `vdd` to a node that a shunt follower holds at the level, and mirrored 1:12 onto `out`, with the replica's share on `rep`.
+- **A level on rep, not taken.** One lvt PMOS Vgs above `rep` walked at most 214 ps (ss_cold) and 209.5 ps at ss, 1.98 V, 85 C. That level sat 0.2 V lower at ff than at ss, so at ff, 1.62 V, 85 C the sink ran 171 uA, the 2 uA lobe at the `lm_pa2` output shrank by 2.6 % and the `arm_threshold` row of `make crossed` there went from 0.494 to 0.508, against at most 0.5. Returning the sink's current to node `a` and a cascode on the sink won back only 0.6 and 0.7 %: the rest is the cascode's lower current. Referred to `vss`, a PMOS Vgs from the bias current is flat over process within 40 mV, and the sink stays off at 1.62 V at ff.
+- **Sink noise.** Without a filter the sink carried the noise of the level and the shunt, twelve times, into `out`, and the noise row went to 190 nA at tt and 229 nA at ff_hot (`noise`). Below the ring the inductor grounds `in` and the loop cannot reduce a current at `out`. 1.7 pF on the sink gate mended the 10 MHz to 1 GHz band (99.7 nA at tt), but not a trim's band: the trim-mode noise at the comparator input was 11.5 mV against 7.6 mV and `trim_noise` ended 3 steps off. An ideal filter at the sink's gate gave 7.5 mV, one at the level alone 7.9 mV. The gate now sits behind a 0.42/20 lvt PMOS into the 1.7 pF (7.9 mV, `trim_noise` within one step).
+- **A sink only while `out` is low.** An ideal sink steered off while `out` is above rest less 0.15 or 0.3 V is positive feedback, latched `out` low and walked 5.2 and 0.4 ns at ss, 1.98 V, 85 C. Dropped.
+- **A narrow PMOS on vss.** A 0.42/1 to 0.42/1.4 standard PMOS with its gate on `vss` is flat with temperature, but its level rose with the bias current at ss and at 1.98 V: ss_cold walked 230 to 253 ps and ss, 1.98 V, 85 C 208 to 243 ps.
+- **The level as kept.** A 20/1 standard PMOS on 5 uA, its gate on 20 uA of bias current through 28 kOhm (0.44 to 0.77 V). The sink mirror loses about a tenth to the drain voltage of the shunt, which sits near the level while `out` sits near 0.77 V, so with a resistor of twelve times RL the level rose 0.09 V from 1.62 to 1.98 V (ss_cold). At 9.4 times RL (20 um) it rises by 0.02 V. On schematics the level is 1.61 to 1.76 V at 1.98 V and the sink carries 0.2 to 0.35 mA there; at 1.62 V it carries at most 37 uA (ss_cold), and none at ff.
+- **Figures kept.** At most 221.0 ps over the thirteen (ss, 1.98 V, 85 C), 219.4 ps at ss_cold, 201.2 ps at tt, and at most 235.9 ps at twelve amplitudes a decade (ss_cold; `make walk-crossings`). The 2 uA lobe at the `lm_pa2` output falls by 1 to 3 % over the five corners, the arm threshold over it rises to 0.464 at ff_hot (from 0.45), and the noise row rises by 1.2 nA at ff_hot (133.6 nA). The sink's twelve fingers and their track add 19 fF of wiring to `out` (240 fF): a first sink of twenty 2/1 fingers cost 10 ps at ss_cold with its gate grounded.
+- **The wide walk.** `out` recovers more slowly from a 20 mA echo now, whose lobe the settle switch holds near 0.5 V, and the walk from 2 uA to 20 mA rose by 4 to 142 ps (`walk`, 2124 to 2296 ps over the five corners). That row stays pending with the clamps.
+
 ### Layout of lm_tia
 
 The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from one table of device sizes at the top of the script. The devices stand in six rows, each over a channel with one met3 track a net. Diffusion columns and resistor heads drop to their track on met2, gate spines and tap stubs on met1, and nets that appear in more than one row run up met4 risers at the left edge. Every transistor has its own tap strip above its gate bar, inside its own n-well for a PMOS device. The first row holds every device on `in` (M1, the feed-forward device, the settle switch, the clamps and their series resistors, RF, the charger's output device and its input pair), and the `in` track runs nearest the devices. A p+ guard ring surrounds that row, with its lower and upper sides on li so that the terminals cross them on met1 and met2. Each resistor stands between two shorted dummy strips, except the two short clamp resistors, and the two long filter resistors are split into strips in series. The MIM capacitors and the replica load (one 62 um strip) sit in the top row, away from `in`.
@@ -58,6 +71,7 @@ The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from
 - **Clamp resistor values were sheet values.** The ohms named above for the clamp series resistors (20 to 60, 150/230, 460 Ohm) were worked out from the sheet resistance and the squares alone. The kit's model adds the contact heads, which dominate such short, wide strips: the 0.7 and 1.05 um strips of 5.7 um are 113 and 133 Ohm at tt and 126 and 148 Ohm at ss_cold (an operating point of the strips alone, with the generic model and with the width-specific model of the extraction, which agree within 1 %). The earlier trials kept their relative order, but not the values named.
 - **Contact resistance of split strips.** The replica load was first drawn as three strips in series. Each strip of res_high_po_0p69 carries its own 390 Ohm of contact resistance in the model, so the split added 780 Ohm (2.5 %) to the replica load, which sets the replica level against RL. It is now one 62 um strip, and only the two filter resistors (`xrpf`, `xrr`) stay split.
 - **Wiring on `in`.** The first extraction gave 77 fF on `in`, most of it to vdd (31 fF) and vss (19 fF). With the `in` track one slot clear of its neighbours it fell to 73.5 fF, and the guard ring about the input row brought it to 74.1 fF. With the longer clamp resistors of the second cut it is 73.9 fF (`in_wiring`, the same at every corner), against a budget of 100 fF.
+- **Load level.** The sink, its filter, the shunt and the resistor from `vdd` sit in the top row beside the replica load, where `out` already has a track, and the level's bias and resistor in the third row with the other bias devices. The level's resistor is drawn as four strips of 14 um, short enough for that row, and the schematic holds the four strips, since each adds its own contact resistance. The block grows from 51,361 to 53,906 um2 and the wiring on `in` stays at 73.86 fF (`signoff run signoff/lm_tia.toml`).
 - **Receiver on the extraction.** With `lm_tia` extracted (and `lm_pa1` drawn, the other blocks on schematics), the loop at tt has 124.7 deg of phase margin at 318 MHz and a loop gain of 21.3, against 132.1 deg at 518 MHz and 21.4 on schematics (`loop`). The walk from 2 uA to 2 mA at tt is 197 ps, against 217 ps on schematics (`walk`). At 1.65 pF of APD capacitance the 20 mA echo of the wide range was left unmarked on the extraction (`walk`, tt, capd=1.65p), while the 2 uA to 2 mA walk there is 206 ps. At ss_cold the extracted walk is 198 ps (221 ps at 1.35 pF), and the 20 mA echo is left unmarked there too (`walk`, ss_cold).
 
 ## lm_pa1 and lm_pa2
@@ -196,6 +210,10 @@ Third cut: an arbiter in place of the first-edge flop. Figures are from `tcomp_g
 - **Sweeps crossed in `signoff sim`.** `signoff sim signoff/linmark.toml walk` runs every `at` value of every row on the bench at every corner given, so with `walk_cap` and `walk_shape` one call made 25 runs, among them capacitance and pulse width crossed. `make walk-schematic` and `make walk-cap` pin the other parameter with a second `--at`, which gives one run a corner and value.
 - **Overload bench.** `overload` finds the devices on `in` and `out` of `lm_tia` and on `out` and `ref` of `lm_pa1` in the netlist that signoff writes, schematic or extracted, and takes the largest voltage between any two of their terminals over a 20 ns run with one echo. Devices whose terminals sit on `vdd` and `vss` show the supply itself (1.98 V at the ff corners), and where several devices tie the one named is the first in netlist order. On the extraction the 50 mA echo raises `in` only to 2.94 V against 2.79 V for 20 mA at tt, while the schematic goes to 3.47 V; the cause was not found. The bench takes about 2.1 CPU minutes a corner (budget 10 at five corners).
 
+- **Level names lost in a list.** A `walk` deck that chose its levels from a `set` list printed `delay_ps_2E-06`, because ngspice turns the words of such a list into numbers, and the model bench, which reads the delays by level, stopped. The levels are quoted in the list, and the deck prints the same lines as before to the last digit (ss and tt at 1.98 V and 85 C on the design of commit 027ef65).
+- **Time reversal in `trim_noise`.** With the load level one of the ten seeds stopped on a time reversal in d_cosim at a clock edge: every edge fell on a point of the noise source, whose 5 ns grid cut the step there, and ngspice rejected a step after the logic had taken the edge. The points now lie halfway between the edges. The design before the change gives the same ten codes with either grid, and with the load level every seed ends within one step (7.9 mV rms at the comparator input).
+- **`late_arm` stepped from a distant floor.** With the load level the search left the largest echo that did not arm at 796.9 nA while one of 803.7 nA still armed, 2.9 ns after its crossing, at ss_cold. The leads are interpolated in the logarithm of the overdrive over that floor, so the sixteen targets from -0.05 to -0.8 ns landed near one amplitude and gave -48 to -495 ps, and `late_arm_reach` missed (-495 against at most -500 ps). Four more rounds now quarter the interval under the smallest armed echo: floor 803.63 nA, leads down to -774 ps at ss_cold and -801 ps at tt, no late mark, 67 runs a corner against 54 and 58.
+
 ### CI time with five corners
 
 A `signoff run --only spec` of commit 31a0533 at four corners took 259 CPU minutes (15,569 s user, on a machine shared with three other simulation jobs): `offset` 74, `model` 39, `late_arm` 27, `trim_noise` 25, `function` 25, `power_up` 21, `echo_pair` 17 and `noise` 10 CPU minutes, read from the processes of each run folder. A fifth corner adds a quarter to every corner bench, so each of the long benches was cut without changing its figures.
@@ -246,3 +264,4 @@ Every bench runs about 1.4 times its budget on this machine, so the budgets hold
 - **Everything else holds.** Walk was 222 ps (ss_cold_high), 204 ps (ss_cold_rlow) and 237 ps (ff_cold_rhigh), at most 241 ps with the APD capacitance 10 % off. The loop kept 118 to 127 deg of phase margin, the reset time was 72 to 95 us, the DAC stayed monotonic (smallest step 0.41 mV), `tcomp_gate` and the bias start-up passed, and `function` marked three echoes at every crossing. `comp_tran` finished at three crossings (it was stopped at ff_cold_rhigh before its transient ended).
 - **The 63 uA echo after a 2 mA echo at ff_cold_rhigh.** With the lower threshold (l=24, still DC-coupled) `function` there marked only 2 echoes: the baseline that `ref` leaves after the clipped 2 mA echo held `arm` high (see lm_arm). With the coupled `lm_arm` input all three are marked.
 - **Final run.** `make crossed` on the design of commit d258de6 (coupled `lm_arm`, 8/0.5 gain and decision stages): walk 222, 193, 204 and 237 ps (ss_cold_high, ff_hot_low, ss_cold_rlow, ff_cold_rhigh), 184 to 240 ps with the APD capacitance 10 % off; `function` 3 echoes at each (codes 16, 15, 15, 16); phase margin 118 to 127 deg; reset time 72 to 95 us; smallest DAC step 0.41 mV; `tcomp_gate` 0; bias error below 1e-8 %; clamps within budget except the PMOS clamp at rest at ff_hot_low (4.4 uA). `comp_tran` there gives `arm` 29 to 36 ns wide at ff_hot_low, short of the 30 to 60 ns plan for near-threshold echoes, and 39 to 52 ns at the other three crossings.
+- **After the load level.** `make crossed` on the design of commit 16f948a: walk 211, 204, 205 and 204 ps (ss_cold_high, ff_hot_low, ss_cold_rlow, ff_cold_rhigh), at most 228 ps with the APD capacitance 10 % off; `function` 3 echoes at each; arm threshold at most 0.494 of the 2 uA lobe (ff_hot_low, 0.493 before) and at least 6.26 times the noise (ss_cold_high, 6.10 before); phase margin 117 to 128 deg; reset time 72 to 99 us; clamps within budget except the PMOS clamp at rest at ff_hot_low (4.41 uA). At 1.62 V the sink is off at ff, so ff_hot_low runs the circuits of before with the new devices idle.
