@@ -13,12 +13,13 @@ import loop  # noqa: E402
 CASE = ROOT / "tests" / "cases" / "loop_two_pole.spice"
 
 
-def expected_margin():
+def expected_margin(gate=1e-15):
     f = np.logspace(5, 10, 200001)
     s = 2j * np.pi * f
-    feedback = 12e3 + 1 / (s * 1.5e-12)
+    cin = 1.5e-12 + gate
+    feedback = 12e3 + 1 / (s * cin)
     load = 1 / (1 / 10e3 + s * 1e-12 + 1 / feedback)
-    t = 2e-3 * load / (1 + s * 12e3 * 1.5e-12)
+    t = 2e-3 * load / (1 + s * 12e3 * cin)
     i = np.flatnonzero(np.abs(t) < 1)[0]
     j = np.searchsorted(f, 1e6)
     return 180 + np.degrees(np.angle(t[i])), f[i], np.abs(t[j])
@@ -47,11 +48,24 @@ def test_two_pole_loop_margin(tmp_path):
     assert float(figures["loop_dc_gain"]) == pytest.approx(gain, rel=0.02)
 
 
+def test_two_pole_loop_with_a_loaded_break(tmp_path):
+    netlist = CASE.read_text()
+    assert "cg g s 1f" in netlist
+    run = run_bench(tmp_path, netlist.replace("cg g s 1f", "cg g s 1p"))
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    margin, unity, gain = expected_margin(gate=1e-12)
+    assert float(figures["pm_deg"]) == pytest.approx(margin, abs=1.0)
+    assert float(figures["f_unity_mhz"]) == pytest.approx(unity / 1e6, rel=0.03)
+
+
 def test_known_margin_is_not_trivial():
     margin, unity, gain = expected_margin()
     assert 20 < margin < 70
     assert 20e6 < unity < 500e6
     assert 15 < gain < 20
+    loaded, _, _ = expected_margin(gate=1e-12)
+    assert loaded - margin > 4
 
 
 # NETLIST SURGERY
