@@ -36,7 +36,8 @@ reset
 ac dec 40 100k 10g
 let ir2 = ac2.i(v.xtia.vtian)
 let tv = -ac1.vr1/ac1.vf1
-let ti = -ir2/(1 - ir2)
+* ir2 flows through vtian from tian_f to in
+let ti = ir2/(1 - ir2)
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_mag = mag(loop)
 let loop_phase = 180/pi*cph(loop)
