@@ -308,6 +308,25 @@ Found at 1.98 V and 85 C
      - ``walk`` in ``signoff/linmark_hot_high.toml``; ``make
        walk-crossings``.
 
+Found in the loop bench
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The loop bench gave the TIA's phase margin about 18 deg high: its
+       current ratio took the wrong sign.
+     - minor
+     - Sign turned: 96 to 110 deg (run L).
+     - ``loop``; its test with 1 pF on the break.
+
 Before the third cut
 --------------------
 

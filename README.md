@@ -18,7 +18,7 @@ Linmark is a hard receiver macro in SKY130 for a pulsed time-of-flight rangefind
 
 Second cut of the front end with a third cut of the TIA's load: RL acts as if returned to a level near 1.6 V whenever the supply is above it, so that the recovery of `out` after a clipped lobe no longer speeds up with the supply (design notes, lm_tia, load level). With it come the model, the trim logic's bench and flow, the integrator's benches and the arming threshold set by an explicit offset. `lm_tia` and `lm_pa1` are drawn and every bench simulates their extraction (capacitance only), while `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` are schematics with estimated wire loads. The corner runs stand at trim code 10000 unless a trim is part of the run.
 
-The figures below come from run S: `signoff sim` of each bench of `signoff/linmark.toml` and `signoff/linmark_hot_high.toml` that simulates `lm_tia`, at the corners of its rows, on the design of commit cb0fb03, with the netlists and decks of a `.ci/run`. Benches that simulate no `lm_tia` (`offset`, `startup`, `tcomp_gate`, `logic`, `flow`) were not run again, and their figures are those of run D (`.ci/run` of commit bebb626), whose circuits they share. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots. Rows that miss stand in `signoff/pending`, and the receiver's configuration ends `SIGNOFF OPEN`: `model_walk`, at ff_hot `clamp_p_rest` and `power_up_echo`, and the overload, `walk_wide_all` and `walk_shape` rows of the 20 mA echo.
+The figures below come from run S: `signoff sim` of each bench of `signoff/linmark.toml` and `signoff/linmark_hot_high.toml` that simulates `lm_tia`, at the corners of its rows, on the design of commit cb0fb03, with the netlists and decks of a `.ci/run`. Benches that simulate no `lm_tia` (`offset`, `startup`, `tcomp_gate`, `logic`, `flow`) were not run again, and their figures are those of run D (`.ci/run` of commit bebb626), whose circuits they share. The phase margin comes from run L: `signoff sim` of `loop` at the five corners and the four crossed corners on commit 8b40f6d, whose circuits are those of run S. [doc/datasheet.md](doc/datasheet.md) holds every row at every corner, the trim and load sequence, the minimum echo separation, the supply-noise requirement and the plots. Rows that miss stand in `signoff/pending`, and the receiver's configuration ends `SIGNOFF OPEN`: `model_walk`, at ff_hot `clamp_p_rest` and `power_up_echo`, and the overload, `walk_wide_all` and `walk_shape` rows of the 20 mA echo.
 
 | Row | Specification | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ The figures below come from run S: `signoff sim` of each bench of `signoff/linma
 | Offset before trim, worst of 30 samples (reported, run D) | | | 4.55 mV | | | | `offset` |
 | Supply current, idle | at most 17.6 mA | 6.82 mA | | | | | `supply` |
 | Bias error 2 us after a 10 us ramp (run D) | at most 2 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | `startup` |
-| TIA phase margin, 1.5 pF at the input | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | 118 deg | `loop` |
+| TIA phase margin, 1.5 pF at the input | at least 55 deg | 106 deg | 105 deg | 104 deg | 108 deg | 96 deg | `loop` (run L) |
 | Model against transistors, walk (13 amplitudes) | at most 40 ps | 52 ps | | | | | `model` (missed, pending with three attempts) |
 | Trim logic bench failures (run D) | 0 | 0 of 167 checks | | | | | `logic` |
 | Routed trim logic: violations, setup and hold slack (run D) | 0, at least 0, at least 0 | 0, 37.05 ns, 0.107 ns | | | | | `flow` |
@@ -88,7 +88,7 @@ The drawn blocks (`signoff run signoff/lm_tia.toml` and `signoff run signoff/lm_
 
 ![lm_tia layout](doc/lm_tia.png) ![lm_pa1 layout](doc/lm_pa1.png)
 
-At the crossed corners (`make crossed`, recorded on the design of commit 16f948a: ss at 1.98 V and -20 C, ff at 1.62 V and 85 C with low passives, ss with low passives at 1.62 V and -20 C, ff with high passives at 1.98 V and -20 C) every row run holds except one: at ff, 1.62 V, 85 C with low passives the PMOS clamp leaks 4.4 uA at rest against 0.4 uA. Walk there is 211, 204, 205 and 204 ps on the walk grid, `function` marks 3 echoes at each, the arm threshold is at most 0.494 of the 2 uA lobe (ff, 1.62 V, 85 C) and at least 6.26 times the noise (ss, 1.98 V, -20 C), the phase margin is 117 to 128 deg and the reset time 72 to 99 us (design notes, crossed corners).
+At the crossed corners (`make crossed`, recorded on the design of commit 16f948a: ss at 1.98 V and -20 C, ff at 1.62 V and 85 C with low passives, ss with low passives at 1.62 V and -20 C, ff with high passives at 1.98 V and -20 C) every row run holds except one: at ff, 1.62 V, 85 C with low passives the PMOS clamp leaks 4.4 uA at rest against 0.4 uA. Walk there is 211, 204, 205 and 204 ps on the walk grid, `function` marks 3 echoes at each, the arm threshold is at most 0.494 of the 2 uA lobe (ff, 1.62 V, 85 C) and at least 6.26 times the noise (ss, 1.98 V, -20 C), the phase margin is 96 to 110 deg (`loop`, run L) and the reset time 72 to 99 us (design notes, crossed corners).
 
 Only `SIGNOFF PASS` is signed off, and the receiver's configuration ends in `SIGNOFF OPEN`.
 

@@ -52,7 +52,7 @@ The logic inputs go to `lm_trim`, built of `sky130_fd_sc_hd` cells on `vdd`, and
 
 ## Electrical characteristics
 
-Figures are from run S below, and from run D where the row says so, with `lm_tia` and `lm_pa1` drawn and extracted (capacitance only) and `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at ss and low at ff, at trim code 10000 unless the row trims. Source: E for that netlist, M for the real-number model, L for the trim logic. The limit column is the specification's, or the project's own target where marked †.
+Figures are from run S below, and from run D or run L where the row says so, with `lm_tia` and `lm_pa1` drawn and extracted (capacitance only) and `lm_bias`, `lm_pa2`, `lm_arm` and `lm_tcomp` as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at ss and low at ff, at trim code 10000 unless the row trims. Source: E for that netlist, M for the real-number model, L for the trim logic. The limit column is the specification's, or the project's own target where marked †.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Figures are from run S below, and from run D where the row says so, with `lm_tia
 | Extra `stop` edges with seeded noise at `in` over the arm window, 10 seeds | 0 † | 0 | | | | | E |
 | Supply current, idle | at most 17.6 mA | 6.82 mA | | | | | E |
 | Bias error 2 us after a 10 us supply ramp (run D) | at most 2 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | below 1e-4 % | E |
-| TIA phase margin, 1.5 pF at `in` | at least 55 deg | 125 deg | 123 deg | 123 deg | 128 deg | 118 deg | E |
+| TIA phase margin, 1.5 pF at `in` (run L) | at least 55 deg | 106 deg | 105 deg | 104 deg | 108 deg | 96 deg | E |
 | Reset time, DC block from 0 V to within 5 mV of rest | at most 150 us † | 81 us | 118 us | 95 us | 62 us | 64 us | E |
 | Clamp current at rest, PMOS and NMOS | at most 0.4 uA † | 0.08, 0.03 uA | 0.02, 0.02 uA | 0.13, 0.02 uA | 0.09, 0.04 uA | 4.64, 0.06 uA (missed) | E |
 | Clamp resistance 150 mV from rest, PMOS and NMOS | at most 800 Ohm † | 447, 307 Ohm | 344, 340 Ohm | 528, 491 Ohm | 362, 216 Ohm | 345, 281 Ohm | E |
@@ -110,6 +110,8 @@ The walk up to 20 mA is a stretch goal and is missed: the 20 mA echo is marked a
 Run D: `.ci/run` on a clean clone of commit bebb626 with an empty HOME, green in 2955 s on 8 cores (the receiver's spec group 2442 s, its four planted faults 462 s) with 18,820 s of user and 295 s of system CPU time, on a machine that ran single-threaded benches about 1.35 times slower than the one of the earlier runs; the same commit landed in 1803 s. Run E, of commit 80f3369 (the runs reordered and one deck split), gave every figure of run D to the last digit in 2553 s with 17,057 s of user and 259 s of system time. The receiver's configuration ended `SIGNOFF OPEN` with `model_walk`, and at ff_hot `clamp_p_rest` and `power_up_echo`, open, and both drawn blocks `SIGNOFF PASS`.
 
 Run S: `signoff sim` of every bench that simulates `lm_tia` (`function`, `walk` with its capacitance and pulse-width runs, `noise`, `supply`, `loop`, `clamp`, `tia_settle`, `power_up`, `trim_noise`, `late_arm`, `echo_pair`, `psrr`, `arm_noise`, `arm_threshold`, `overload`, `model` and `model_trim`) and of `pa_dac` at the corners of its rows in `signoff/linmark.toml`, and of `walk` in `signoff/linmark_hot_high.toml`, on the design of commit cb0fb03 with the netlists and decks of a `.ci/run`. It ran no planted fault and no mismatch sample. The rows marked run D come from benches that simulate no `lm_tia`, and the circuits they simulate are those of run D.
+
+Run L: `signoff sim` of `loop` at the five corners, and in `signoff/crossed/linmark.toml` at the four crossed corners, on commit 8b40f6d, whose circuits are those of run S. The loop has unity gain at 132 to 208 MHz.
 
 ## Production trim and load
 

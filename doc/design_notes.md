@@ -72,7 +72,7 @@ The block is drawn by `layout/lm_tia.tcl` with the kit's device generators, from
 - **Contact resistance of split strips.** The replica load was first drawn as three strips in series. Each strip of res_high_po_0p69 carries its own 390 Ohm of contact resistance in the model, so the split added 780 Ohm (2.5 %) to the replica load, which sets the replica level against RL. It is now one 62 um strip, and only the two filter resistors (`xrpf`, `xrr`) stay split.
 - **Wiring on `in`.** The first extraction gave 77 fF on `in`, most of it to vdd (31 fF) and vss (19 fF). With the `in` track one slot clear of its neighbours it fell to 73.5 fF, and the guard ring about the input row brought it to 74.1 fF. With the longer clamp resistors of the second cut it is 73.9 fF (`in_wiring`, the same at every corner), against a budget of 100 fF.
 - **Load level.** The sink, its filter, the shunt and the resistor from `vdd` sit in the top row beside the replica load, where `out` already has a track, and the level's bias and resistor in the third row with the other bias devices. The level's resistor is drawn as four strips of 14 um, short enough for that row, and the schematic holds the four strips, since each adds its own contact resistance. The block grows from 51,361 to 53,906 um2 and the wiring on `in` stays at 73.86 fF (`signoff run signoff/lm_tia.toml`).
-- **Receiver on the extraction.** With `lm_tia` extracted (and `lm_pa1` drawn, the other blocks on schematics), the loop at tt has 124.7 deg of phase margin at 318 MHz and a loop gain of 21.3, against 132.1 deg at 518 MHz and 21.4 on schematics (`loop`). The walk from 2 uA to 2 mA at tt is 197 ps, against 217 ps on schematics (`walk`). At 1.65 pF of APD capacitance the 20 mA echo of the wide range was left unmarked on the extraction (`walk`, tt, capd=1.65p), while the 2 uA to 2 mA walk there is 206 ps. At ss_cold the extracted walk is 198 ps (221 ps at 1.35 pF), and the 20 mA echo is left unmarked there too (`walk`, ss_cold).
+- **Receiver on the extraction.** With `lm_tia` extracted (and `lm_pa1` drawn, the other blocks on schematics), the loop at tt has 106.4 deg of phase margin at 151 MHz and a loop gain of 20.6, against 113.5 deg at 170 MHz and 20.8 on schematics (`loop` on commit 8b40f6d, run L of the datasheet and the same bench with `--schematic`). The walk from 2 uA to 2 mA at tt is 197 ps, against 217 ps on schematics (`walk`). At 1.65 pF of APD capacitance the 20 mA echo of the wide range was left unmarked on the extraction (`walk`, tt, capd=1.65p), while the 2 uA to 2 mA walk there is 206 ps. At ss_cold the extracted walk is 198 ps (221 ps at 1.35 pF), and the 20 mA echo is left unmarked there too (`walk`, ss_cold).
 
 ## lm_pa1 and lm_pa2
 
@@ -259,9 +259,9 @@ Every bench runs about 1.4 times its budget on this machine, so the budgets hold
 `make crossed` runs each block's shortest bench at four crossings beside the locked corners: ss at 1.98 V and -20 C (ss_cold_high), ff at 1.62 V and 85 C (ff_hot_low), ss transistors with low passives at 1.62 V and -20 C (ss_cold_rlow) and ff transistors with high passives at 1.98 V and -20 C (ff_cold_rhigh), all with `lm_tia` and `lm_pa1` extracted. One run of the second cut (bias_op, startup, loop, clamp, tia_settle, pa_ac, pa_dac, comp_tran, tcomp_gate, function, walk) gave:
 
 - **ff_hot_low failed at first.** The 2 uA echo gave no `stop` at code 10000 (`walk`), the PMOS clamp carried 4.4 uA at rest against the 0.4 uA budget (`clamp`), and the chain gain in `pa_ac` fell to 20.2 dB with 16 mV of common-mode margin at the `lm_pa1` input (that bench feeds each block an ideal 20 uA, while `lm_bias` gives 28 uA there). After a trim, `function` still marked all three echoes there (code 15).
-- **Unarmed 2 uA echo: the arm threshold.** In the whole receiver the 2 uA echo peaked at -66 mV at the lm_pa2 output there against -86 mV at tt, while the arm threshold, set by the pair's overdrive, rises with the hotter, larger bias. The threshold was nearer the 2 uA peak than the budget's half (see lm_arm). With xr1a at l=24 `make crossed CROSSED=ff_hot_low` gives walk 193 ps with every echo marked (188 and 195 ps with the APD capacitance 10 % off), `function` 3 echoes at code 15, phase margin 118 deg, reset time 72 us, smallest DAC step 0.58 mV, `tcomp_gate` 0, bias start-up below 1e-8 %.
+- **Unarmed 2 uA echo: the arm threshold.** In the whole receiver the 2 uA echo peaked at -66 mV at the lm_pa2 output there against -86 mV at tt, while the arm threshold, set by the pair's overdrive, rises with the hotter, larger bias. The threshold was nearer the 2 uA peak than the budget's half (see lm_arm). With xr1a at l=24 `make crossed CROSSED=ff_hot_low` gives walk 193 ps with every echo marked (188 and 195 ps with the APD capacitance 10 % off), `function` 3 echoes at code 15, reset time 72 us, smallest DAC step 0.58 mV, `tcomp_gate` 0, bias start-up below 1e-8 %.
 - **PMOS clamp leakage at rest, listed.** The lvt clamp (80/0.35) leaks 4.4 uA with its gate 0.13 V above its source at 85 C on the ff corner. The bias diode runs at Vds near zero and the clamp at about 0.7 V, so drain-induced barrier lowering makes the clamp carry far more than its half of the diode's 12 nA. Two attempts: a standard-threshold clamp and diode (same sizes) carry 16 nA at rest there but lose the knee (2.4 kOhm at ff_hot_low, 4.0 kOhm at tt against 800 Ohm) and walk 284 ps at tt; lvt clamp and diode at l=0.5 carry 0.59 uA and walk 382 ps at tt (`clamp`, `walk`, extracted). The row stays missed at this crossing and is listed in `signoff/pending`; a diode that sees the clamp's drain voltage would be the next attempt.
-- **Everything else holds.** Walk was 222 ps (ss_cold_high), 204 ps (ss_cold_rlow) and 237 ps (ff_cold_rhigh), at most 241 ps with the APD capacitance 10 % off. The loop kept 118 to 127 deg of phase margin, the reset time was 72 to 95 us, the DAC stayed monotonic (smallest step 0.41 mV), `tcomp_gate` and the bias start-up passed, and `function` marked three echoes at every crossing. `comp_tran` finished at three crossings (it was stopped at ff_cold_rhigh before its transient ended).
+- **Everything else holds.** Walk was 222 ps (ss_cold_high), 204 ps (ss_cold_rlow) and 237 ps (ff_cold_rhigh), at most 241 ps with the APD capacitance 10 % off. The reset time was 72 to 95 us, the DAC stayed monotonic (smallest step 0.41 mV), `tcomp_gate` and the bias start-up passed, and `function` marked three echoes at every crossing. `comp_tran` finished at three crossings (it was stopped at ff_cold_rhigh before its transient ended).
 - **The 63 uA echo after a 2 mA echo at ff_cold_rhigh.** With the lower threshold (l=24, still DC-coupled) `function` there marked only 2 echoes: the baseline that `ref` leaves after the clipped 2 mA echo held `arm` high (see lm_arm). With the coupled `lm_arm` input all three are marked.
-- **Final run.** `make crossed` on the design of commit d258de6 (coupled `lm_arm`, 8/0.5 gain and decision stages): walk 222, 193, 204 and 237 ps (ss_cold_high, ff_hot_low, ss_cold_rlow, ff_cold_rhigh), 184 to 240 ps with the APD capacitance 10 % off; `function` 3 echoes at each (codes 16, 15, 15, 16); phase margin 118 to 127 deg; reset time 72 to 95 us; smallest DAC step 0.41 mV; `tcomp_gate` 0; bias error below 1e-8 %; clamps within budget except the PMOS clamp at rest at ff_hot_low (4.4 uA). `comp_tran` there gives `arm` 29 to 36 ns wide at ff_hot_low, short of the 30 to 60 ns plan for near-threshold echoes, and 39 to 52 ns at the other three crossings.
-- **After the load level.** `make crossed` on the design of commit 16f948a: walk 211, 204, 205 and 204 ps (ss_cold_high, ff_hot_low, ss_cold_rlow, ff_cold_rhigh), at most 228 ps with the APD capacitance 10 % off; `function` 3 echoes at each; arm threshold at most 0.494 of the 2 uA lobe (ff_hot_low, 0.493 before) and at least 6.26 times the noise (ss_cold_high, 6.10 before); phase margin 117 to 128 deg; reset time 72 to 99 us; clamps within budget except the PMOS clamp at rest at ff_hot_low (4.41 uA). At 1.62 V the sink is off at ff, so ff_hot_low runs the circuits of before with the new devices idle.
+- **Final run.** `make crossed` on the design of commit d258de6 (coupled `lm_arm`, 8/0.5 gain and decision stages): walk 222, 193, 204 and 237 ps (ss_cold_high, ff_hot_low, ss_cold_rlow, ff_cold_rhigh), 184 to 240 ps with the APD capacitance 10 % off; `function` 3 echoes at each (codes 16, 15, 15, 16); reset time 72 to 95 us; smallest DAC step 0.41 mV; `tcomp_gate` 0; bias error below 1e-8 %; clamps within budget except the PMOS clamp at rest at ff_hot_low (4.4 uA). `comp_tran` there gives `arm` 29 to 36 ns wide at ff_hot_low, short of the 30 to 60 ns plan for near-threshold echoes, and 39 to 52 ns at the other three crossings.
+- **After the load level.** `make crossed` on the design of commit 16f948a: walk 211, 204, 205 and 204 ps (ss_cold_high, ff_hot_low, ss_cold_rlow, ff_cold_rhigh), at most 228 ps with the APD capacitance 10 % off; `function` 3 echoes at each; arm threshold at most 0.494 of the 2 uA lobe (ff_hot_low, 0.493 before) and at least 6.26 times the noise (ss_cold_high, 6.10 before); reset time 72 to 99 us; clamps within budget except the PMOS clamp at rest at ff_hot_low (4.41 uA). At 1.62 V the sink is off at ff, so ff_hot_low runs the circuits of before with the new devices idle. On the same circuits `loop` gives 106.1, 95.5, 103.8 and 109.8 deg of phase margin at the four crossings (run L of the datasheet).
