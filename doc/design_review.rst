@@ -327,6 +327,25 @@ Found in the loop bench
      - Sign turned: 96 to 110 deg (run L).
      - ``loop``; its test with 1 pF on the break.
 
+Found in the datasheet
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - A late drop of ``trim`` still raised ``done``; an echo soon after
+       ``rst_n`` was marked 0.93 ns early; ``arm`` outlasted 60 ns.
+     - minor
+     - Steps 4 and 5 and the port table restated.
+     - No test; documents only.
+
 Before the third cut
 --------------------
 

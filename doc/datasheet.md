@@ -39,7 +39,7 @@ Every figure below was simulated with the specified echo shape of this table (th
 | `vss` | ground | | 0 V | 0 V | |
 | `in` | analog current | input | rest level set by the TIA, 0.72 to 0.80 V over the corners (0.74 to 0.80 V but for ff_hot) | | APD anode, with the inductor and the DC block off-chip; echo current 2 uA to 20 mA into the pin |
 | `stop` | CMOS | output | 0 V | `vdd` | timing mark, one rising edge per echo; drives a `sky130_fd_sc_hd__buf_4` |
-| `arm` | CMOS | output | 0 V | `vdd` | the echo passed the arming threshold (echo valid), 30 to 60 ns wide |
+| `arm` | CMOS | output | 0 V | `vdd` | the echo passed the arming threshold (echo valid); about 45 ns wide after a 2 uA echo, longer after a clipped echo |
 | `trim` | CMOS | input | 0 V | `vdd` | trim mode; the search starts at its rising edge (synchronised to `clk`) |
 | `load` | CMOS | input | 0 V | `vdd` | `code_in` is taken at a rising edge of `clk` while `load` is high |
 | `clk` | CMOS | input | 0 V | `vdd` | 10 MHz tester or system clock, needed only to trim or load |
@@ -120,8 +120,8 @@ The chain's offset is trimmed once, on the tester, with `in` quiet. The system s
 1. Hold `rst_n` low for at least 150 us after `vdd` reaches its final level. While it is low, the settle switch closes across RF and `lm_tia` charges the 1 uF DC block from 0 V to the rest level of `in` (reset time in the table above).
 2. Release `rst_n` and wait at least 2 us before raising `trim`. At the release `out` steps by up to about 90 mV (the small error of `in` at the end of reset, times the TIA's gain), and `ref` follows it within about 250 ns. `stop` and `arm` may pulse once in this time. A trim 0.5 us after the release was one step off at tt and ss_cold.
 3. Run `clk` at 10 MHz and raise `trim`. It need not be aligned to `clk`, because two flip-flops synchronise it. At the third rising edge after `trim` rises, `lm_trim` loads 10000. It decides one bit at each of the next five edges, MSB first, and keeps a bit when `stop` shows the chain still under-corrected. In trim mode `lm_pa2` narrows the chain to about 18 MHz and `stop` follows the comparator.
-4. `done` rises at the eighth rising edge after `trim`, and `code[4:0]` holds the result. Lower `trim` after `done`. Dropping `trim` before `done` abandons the search and keeps the code reached so far.
-5. At later power-ups, hold `rst_n` low for 150 us as above, release it, and hold `load` high over one rising edge of `clk` with the stored code on `code_in[4:0]`. `done` rises with the load. No echo may come within 200 ns of the load, because the new code steps the chain by the untrimmed offset and can fire `arm` for up to 160 ns.
+4. `done` rises at the eighth rising edge after `trim`, and `code[4:0]` holds the result. Keep `trim` high until `done`, and lower it after. A drop before the sixth rising edge abandons the search and keeps the code reached so far, and `done` stays low. A later drop comes too late, and `done` rises on a code whose last bits were decided with `stop` held low.
+5. At later power-ups, hold `rst_n` low for 150 us as above, release it, and hold `load` high over one rising edge of `clk` with the stored code on `code_in[4:0]`. `done` rises with the load. No echo may come within 2 us of the release of `rst_n`, the wait that step 2 asks before a trim, while `out` and `ref` settle, nor within 200 ns of the load, because the new code steps the chain by the untrimmed offset and can fire `arm` for up to 160 ns.
 
 | Parameter | Value |
 |---|---|
@@ -129,6 +129,7 @@ The chain's offset is trimmed once, on the tester, with `in` quiet. The system s
 | `rst_n` release to `trim` rising | at least 2 us |
 | `trim` rising to `done` | 8 rising edges of `clk` |
 | `load` high over rising edges of `clk` | 1 (more are allowed) |
+| `rst_n` release to the first echo | at least 2 us |
 | Load to the first echo | at least 200 ns |
 
 In run S `power_up` (10 us ramp from a discharged DC block, 150 us of reset, the trim 2 us after the release, then a 2 uA echo) picked the code of the DC search at every corner (15, 16, 16, 15 and 15), with `done` at the eighth edge, and the echo was marked at every corner but ff_hot (see above). With seeded noise at `in` of the trim-mode spectrum (7.9 mV rms at the comparator input, about one step at the `lm_pa1` input), ten trims at tt ended on codes 14 to 16 against 15 from the DC search. The trimmed offset of 30 mismatch samples at ss_cold was at most 0.58 mV.
